@@ -1,0 +1,97 @@
+noise: in-band input-referred noise of the front end and integrator, with the phi2 transfer constant
+
+.param period=3.90625n
+.param vcm=0.35 vrefp=0.65 vrefn=0.05
+.param requivalent=20k
+
+* supply and bench reference
+Vsupply VDD 0 {vdd}
+Vrefp_source refp_source 0 {vrefp}
+Rrefp refp_source VREFP 50
+Vrefn_source refn_source 0 {vrefn}
+Rrefn refn_source VREFN 50
+Vcm_source cm_source 0 {vcm}
+Rcm cm_source VCM 50
+
+* differential test source between the 50 ohm legs
+Rinp cm_source inp_leg 50
+Vin_diff INP inp_leg dc 0 ac 1
+Rinn cm_source INN 50
+
+* front end idle, as between transfers
+Vlow low 0 0
+X1 INP INN VREFP VREFN VCM EPSP EPSN low low low low low VDD 0 rsc_lpf
+
+* switched capacitor as its noiseless equivalent
+* .noise sees C1 as an open capacitor, so each eps is loaded here by Ts/C1 with no noise of its own.
+Rscp EPSP VCM {requivalent} noisy=0
+Rscn EPSN VCM {requivalent} noisy=0
+
+* integrator loaded by the quantizer in reset
+X2 EPSP EPSN OUTP OUTN VCM VDD 0 gmc_integrator
+X3 OUTP OUTN low bit bitb VDD 0 quantizer
+
+* second front end for the transfer path
+* Both eps nodes are held, phi2 and SELP are on, so each reference source sees only C1 and its two switches.
+Vhigh high 0 {vdd}
+Vtp tp 0 {vcm+0.01}
+Vtn tn 0 {vcm}
+Vtau_refp tau_refp 0 dc {vrefp} ac 1
+Vtau_refn tau_refn 0 dc {vrefn} ac 1
+Vtau_epsp tau_epsp 0 {vcm}
+Vtau_epsn tau_epsn 0 {vcm}
+X4 tp tn tau_refp tau_refn cm_source tau_epsp tau_epsn low high high low low VDD 0 rsc_lpf
+
+* circuit temperature for kT
+Btemperature temperature 0 V=temper
+
+.control
+let bandwidth = 2e6
+let boltzmann = 1.380649e-23
+let tperiod = 3.90625e-9
+
+* measure Rin and temperature
+op
+let rin = 0.01 / abs(i(Vtp))
+let kelvin = v(temperature) + 273.15
+let rin_kohm = rin / 1000
+echo "rin_kohm = $&rin_kohm"
+
+* measure C1 and the phi2 time constant of each reference path
+ac lin 1 100meg 100meg
+let omega = 2 * pi * 100e6
+let zn = -1 / i(Vtau_refn)
+let zp = -1 / i(Vtau_refp)
+let c1n = -1 / (omega * imag(zn))
+let c1p = -1 / (omega * imag(zp))
+let taun = real(zn) * c1n
+let taup = real(zp) * c1p
+let c1 = real(c1n)
+let c1_ff = c1 * 1e15
+let tau_ps = max(real(taun), real(taup)) * 1e12
+let tau_vrefn_ps = real(taun) * 1e12
+let tau_vrefp_ps = real(taup) * 1e12
+echo "c1_ff = $&c1_ff"
+echo "transfer_tau_vrefn_ps = $&tau_vrefn_ps"
+echo "transfer_tau_vrefp_ps = $&tau_vrefp_ps"
+echo "transfer_tau_ps = $&tau_ps"
+let tau_share = tau_ps * 1e-12 / tperiod
+echo "transfer_tau_per_ts = $&tau_share"
+
+* integrate the noise over the signal band
+let requivalent = tperiod / c1
+alterparam requivalent = $&requivalent
+reset
+noise v(OUTP,OUTN) Vin_diff dec 40 1k 2meg
+setplot noise2
+let circuit_uv = inoise_total * 1e6
+echo "circuit_noise_uvrms = $&circuit_uv"
+
+* add the sampling term of both sides, 4kT Rin^2 C1 fs each
+let sampling = sqrt(2 * 4 * boltzmann * kelvin * rin^2 * c1 / tperiod * bandwidth)
+let sampling_uv = sampling * 1e6
+echo "sampling_noise_uvrms = $&sampling_uv"
+let total_uv = sqrt(circuit_uv^2 + sampling_uv^2)
+echo "input_uvrms = $&total_uv"
+.endc
+.end
