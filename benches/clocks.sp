@@ -1,6 +1,7 @@
 Clock generator phases, gaps and supply current
 
-.option method=gear reltol=1e-4
+* Give every node a 1 Tohm path to ground, since the ss, -40 C operating point fails to converge without it.
+.option method=gear reltol=1e-4 rshunt=1e12
 .param ts=3.90625n
 
 * supplies
@@ -15,12 +16,13 @@ Vrefn vrefn 0 0.05
 Vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {0.5*ts-100p} {ts})
 Rclk clk_src clk 50
 
-* decision bits, toggling 300 ps after each rising clock edge
-Vbit bit_src 0 pulse({vdd} 0 1.25n 100p 100p {ts-100p} {2*ts})
+* decision bits, toggling 900 ps after each rising clock edge
+* Move the bits after CLKQ has risen at every corner, as the quantizer would.
+Vbit bit_src 0 pulse({vdd} 0 1.9n 100p 100p {ts-100p} {2*ts})
 Rbit bit_src bit_in 50
 XMbit_n bit bit_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMbit_p bit bit_in vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u ng=1
-Vbitb bitb_src 0 pulse(0 {vdd} 1.25n 100p 100p {ts-100p} {2*ts})
+Vbitb bitb_src 0 pulse(0 {vdd} 1.9n 100p 100p {ts-100p} {2*ts})
 Rbitb bitb_src bitb_in 50
 XMbitb_n bitb bitb_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMbitb_p bitb bitb_in vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u ng=1
@@ -84,6 +86,8 @@ let width_max = 0
 let width_sum = 0
 let rise_max = 0
 let fall_max = 0
+let clkq_delay = 0
+let clkq_high_sum = 0
 let found = 0
 
 * scan the periods
@@ -91,19 +95,21 @@ let k = first
 while k lt first + periods
   let tedge = 1.05e-9 + k*ts
   let t_p2f = -1
-  let t_self = -2
+  let t_self = 1
   let t_clkq = -3
   let t_p1r = -4
   let t_p1f = -5
   let t_p2r = -6
   let t_p2f_next = -7
-  let t_p2_10 = 1
-  let t_p2_90 = 0
-  let t_p2_90f = 1
-  let t_p2_10f = 0
+  let t_clkqf = -8
+  let t_p2_10 = 0
+  let t_p2_90 = 1
+  let t_p2_90f = 0
+  let t_p2_10f = 1
   meas tran t_p2f when v(phi2)=$&vhalf fall=1 td=$&tedge
   meas tran t_self when sel=$&vlow fall=1 td=$&tedge
   meas tran t_clkq when v(clkq)=$&vhalf rise=1 td=$&tedge
+  meas tran t_clkqf when v(clkq)=$&vhalf fall=1 td=$&tedge
   meas tran t_p1r when v(phi1)=$&vhalf rise=1 td=$&tedge
   meas tran t_p1f when v(phi1)=$&vhalf fall=1 td=$&tedge
   meas tran t_p2r when v(phi2)=$&vhalf rise=1 td=$&tedge
@@ -113,7 +119,7 @@ while k lt first + periods
   meas tran t_p2f_next when v(phi2)=$&vhalf fall=1 td=$&tnext
   meas tran t_p2_90f when v(phi2)=$&vhigh fall=1 td=$&tnext
   meas tran t_p2_10f when v(phi2)=$&vlow fall=1 td=$&tnext
-  let ok = (t_p2f gt tedge) and (t_p1r gt t_p2f) and (t_p1f gt t_p1r) and (t_p2r gt t_p1f) and (t_p2f_next gt t_p2r)
+  let ok = (t_p2f gt tedge) and (t_p1r gt t_p2f) and (t_p1f gt t_p1r) and (t_p2r gt t_p1f) and (t_p2f_next gt t_p2r) and (t_clkq gt t_p2f) and (t_clkqf gt t_clkq)
   if ok
     let found = found + 1
   end
@@ -123,6 +129,8 @@ while k lt first + periods
   let sd = t_self - t_p2f
   let cs = t_clkq - t_self
   let w = t_p2f_next - t_p2r
+  let cd = t_clkq - tedge
+  let ch = t_clkqf - t_clkq
   let tr = t_p2_90 - t_p2_10
   let tf = t_p2_10f - t_p2_90f
   if g21 lt gap21
@@ -147,6 +155,10 @@ while k lt first + periods
     let width_max = w
   end
   let width_sum = width_sum + w
+  if cd gt clkq_delay
+    let clkq_delay = cd
+  end
+  let clkq_high_sum = clkq_high_sum + ch
   if tr gt rise_max
     let rise_max = tr
   end
@@ -161,10 +173,15 @@ if found lt periods
   let gap12 = -1
   let gap21 = -1
   let clkq_after = -1
+  let sel_delay = 1
   let clkq_after_sel = -1
   let width_min = 0
   let width_max = 0
   let width_sum = 0
+  let clkq_delay = 1
+  let clkq_high_sum = 0
+  let rise_max = 1
+  let fall_max = 1
 end
 
 * average the supply current over whole periods
@@ -185,6 +202,8 @@ let phi2_width_max_ns = width_max*1e9
 let clkq_after_phi2_ps = clkq_after*1e12
 let sel_after_phi2_ps = sel_delay*1e12
 let clkq_after_sel_ps = clkq_after_sel*1e12
+let clkq_delay_ps = clkq_delay*1e12
+let clkq_high_ns = clkq_high_sum/periods*1e9
 let phi2_rise_ps = rise_max*1e12
 let phi2_fall_ps = fall_max*1e12
 let idd_ua = -idd_avg*1e6
@@ -199,6 +218,8 @@ echo "phi2_width_max_ns = $&phi2_width_max_ns"
 echo "clkq_after_phi2_ps = $&clkq_after_phi2_ps"
 echo "sel_after_phi2_ps = $&sel_after_phi2_ps"
 echo "clkq_after_sel_ps = $&clkq_after_sel_ps"
+echo "clkq_delay_ps = $&clkq_delay_ps"
+echo "clkq_high_ns = $&clkq_high_ns"
 echo "phi2_rise_ps = $&phi2_rise_ps"
 echo "phi2_fall_ps = $&phi2_fall_ps"
 echo "idd_ua = $&idd_ua"
