@@ -3,7 +3,7 @@
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := loop quantizer cmfb noise startup
+BENCHES := loop quantizer clocks cmfb noise startup
 
 .PHONY: all test unit signoff $(BENCHES) clean
 
