@@ -56,12 +56,15 @@ let rin = 0.01 / abs(i(Vtp))
 let kelvin = v(temperature) + 273.15
 let rin_kohm = rin / 1000
 echo "rin_kohm = $&rin_kohm"
+set rin_value = "$&rin"
+set kelvin_value = "$&kelvin"
 
-* measure C1 and the phi2 time constant of each reference path
+* measure C1 between its plates and the phi2 time constant of each reference path
+* Take the current at the eps side, so that the bottom plate's parasitic to the substrate is not counted in C1.
 ac lin 1 100meg 100meg
 let omega = 2 * pi * 100e6
-let zn = -1 / i(Vtau_refn)
-let zp = -1 / i(Vtau_refp)
+let zn = 1 / i(Vtau_epsp)
+let zp = 1 / i(Vtau_epsn)
 let c1n = -1 / (omega * imag(zn))
 let c1p = -1 / (omega * imag(zp))
 let taun = real(zn) * c1n
@@ -78,6 +81,18 @@ echo "transfer_tau_ps = $&tau_ps"
 let tau_share = tau_ps * 1e-12 / tperiod
 echo "transfer_tau_per_ts = $&tau_share"
 
+* print the bottom plate's parasitic apart
+let zbottom = -1 / i(Vtau_refn)
+let c_reference = -1 / (omega * imag(zbottom))
+let c1_bottom_ff = (real(c_reference) - c1) * 1e15
+echo "c1_bottom_ff = $&c1_bottom_ff"
+
+* compute the sampling term of both sides, 4kT Rin^2 C1 fs each
+* Each analysis starts a new plot, so scalars cross between them as variables.
+let sampling = sqrt(2 * 4 * boltzmann * $kelvin_value * $rin_value^2 * c1 / tperiod * bandwidth)
+let sampling_uv = sampling * 1e6
+set sampling_value = "$&sampling_uv"
+
 * integrate the noise over the signal band
 let requivalent = tperiod / c1
 alterparam requivalent = $&requivalent
@@ -87,11 +102,9 @@ setplot noise2
 let circuit_uv = inoise_total * 1e6
 echo "circuit_noise_uvrms = $&circuit_uv"
 
-* add the sampling term of both sides, 4kT Rin^2 C1 fs each
-let sampling = sqrt(2 * 4 * boltzmann * kelvin * rin^2 * c1 / tperiod * bandwidth)
-let sampling_uv = sampling * 1e6
-echo "sampling_noise_uvrms = $&sampling_uv"
-let total_uv = sqrt(circuit_uv^2 + sampling_uv^2)
+* add the sampling term
+echo "sampling_noise_uvrms = $sampling_value"
+let total_uv = sqrt(circuit_uv^2 + $sampling_value^2)
 echo "input_uvrms = $&total_uv"
 .endc
 .end

@@ -6,7 +6,6 @@ Quantizer decision time and supply current
 .param per=3.90625n
 .param tdclk=0.5n
 .csparam vdd={vdd}
-.csparam per={per}
 
 * Supplies
 Vdd vdd 0 {vdd}

@@ -13,10 +13,10 @@ XRn3 TAPN2 EPSN VSS rppd w=1u l=19.2u b=0
 
 * test-mode shorts of both taps to VCM
 * Two shorts in a row give over 60 dB from a driven pin to eps, which one short at the midpoint does not.
-XMtp1 TAPP1 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u   ; 145 ohm at slow against 10 kohm
-XMtp2 TAPP2 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u   ; 145 ohm at slow against 5 kohm
-XMtn1 TAPN1 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u
-XMtn2 TAPN2 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u
+XMtp1 TAPP1 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2   ; 145 ohm at slow against 10 kohm
+XMtp2 TAPP2 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2   ; 145 ohm at slow against 5 kohm
+XMtn1 TAPN1 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XMtn2 TAPN2 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
 
 * pole capacitors CP
 * Four 3.95 pF units make 15.8 pF, and the integrator's gates and the switches bring eps to about 16 pF.
@@ -41,14 +41,14 @@ XMrbn BOTN PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u
 
 * phi2 transfer into eps
 * L = 0.2 um conducts better than minimum length at 0.35 V on the slow corner.
-XMxp TOPP PHI2 EPSP VSS sg13_lv_nmos w=16u l=0.2u    ; 140 ohm at slow with body effect
-XMxn TOPN PHI2 EPSN VSS sg13_lv_nmos w=16u l=0.2u
+XMxp TOPP PHI2 EPSP VSS sg13_lv_nmos w=16u l=0.2u ng=2    ; 140 ohm at slow with body effect
+XMxn TOPN PHI2 EPSN VSS sg13_lv_nmos w=16u l=0.2u ng=2
 
 * reference selection, BIT = 1 pulls the positive side down
-XMfpn BOTP SELP VREFN VSS sg13_lv_nmos w=10u l=0.13u     ; 76 ohm at slow
-XMfpp BOTP SELNB VREFP VREFP sg13_lv_pmos w=40u l=0.13u  ; 330 ohm at slow, 0.65 V of drive only
-XMfnn BOTN SELN VREFN VSS sg13_lv_nmos w=10u l=0.13u
-XMfnp BOTN SELPB VREFP VREFP sg13_lv_pmos w=40u l=0.13u
+XMfpn BOTP SELP VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=1     ; 76 ohm at slow
+XMfpp BOTP SELNB VREFP VREFP sg13_lv_pmos w=40u l=0.13u ng=4  ; 330 ohm at slow, 0.65 V of drive only
+XMfnn BOTN SELN VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=1
+XMfnp BOTN SELPB VREFP VREFP sg13_lv_pmos w=40u l=0.13u ng=4
 
 * local gate drive for the VREFP switches
 XMipp SELPB SELP VDD VDD sg13_lv_pmos w=4u l=0.13u     ; charges 60 fF of switch gate in 50 ps
