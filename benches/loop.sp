@@ -35,8 +35,10 @@ XMloadp bit_load BIT VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMloadn bit_load BIT 0 0 sg13_lv_nmos w=1u l=0.13u
 Cpin BIT 0 20f
 
-.option method=gear reltol=1e-4
-.ic v(x1.epsp)={vcm} v(x1.epsn)={vcm}
+* Set the SR latch and give every node a 1 Tohm path to ground.
+* Without them the operating point at slow and fast fell back to a transient one, which can leave a latch metastable.
+.option method=gear reltol=1e-4 rshunt=1e12
+.ic v(x1.epsp)={vcm} v(x1.epsn)={vcm} v(BIT)=0 v(x1.BITB)={vdd}
 
 .control
 let settle_clocks = 64

@@ -82,3 +82,53 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - minor
      - The bench alternates -1 and +1 mV and measures only decisions that flip BIT from a settled opposite state.
      - quantizer bench
+
+Review of the first circuits
+----------------------------
+
+The first landed blocks were read as netlists and waveforms, with the quantizer, clock generator and loop rerun. The table gives each finding's state after the blocks were completed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - pmos-finger
+     - Loop at tt with a DC input of +0.25 of full scale. The VREFP switch, one 40 µm PMOS finger, conducts a fifteenth of its current in ngspice, so the ones density read 0.670 against 0.625.
+     - blocker
+     - Every MOS device is drawn with fingers of 10 µm or less. The loop bench then reads 0.625.
+     - loop bench (``density_positive``) at every corner; a project row and a φ2 settling figure are still to come (``signoff/pending``)
+   * - quantizer-slow
+     - Quantizer bench at slow, BIT falling: 1.71 ns against 0.8 ns, because the tail collapses and the outputs climb through three series PMOS at 1.08 V and -40 °C.
+     - blocker
+     - Wider input pair and tail, regenerative NMOS at L = 0.25 µm, minimum reset devices, and a direct NMOS pull-down into the SR latch. The bench reads 0.795 ns at slow.
+     - decision row at every corner; the loop bench prints ``bit_margin_ns`` (1.10 ns at slow)
+   * - noise-c1
+     - Noise bench at tt. C1 read from the reference side includes the bottom plate's parasitic and reads 262 fF against 195 fF.
+     - major
+     - C1 is read at the eps side, between its plates (195.1 fF at tt), and the bottom plate's parasitic is printed apart (``c1_bottom_ff``).
+     - noise bench
+   * - pending-glob
+     - The pending list held one row for every specification row, so no row's state or figure could be read.
+     - major
+     - One row for each open item, with its best figure.
+     - ``signoff/pending``
+   * - clocks-unjudged
+     - The clocks bench prints the gaps and the φ2 width, but no row uses it, so sign-off never runs it.
+     - minor
+     - Not done yet. The gap and φ2 width become project rows.
+     - listed in ``signoff/pending``
+   * - sndr-trim
+     - Model SNDR at slow passives and 85 °C, untrimmed, 65.6 to 65.9 dB against 66 dB.
+     - major
+     - Not done yet. A three-bit code scales C1 and C_I together.
+     - listed in ``signoff/pending``; model row ``sndr``
+   * - selftest-model
+     - Self-test on a model with a 10 mV integrator offset that drives eps through the whole Rin counts 2048 ± 68 and passes, while the chip counts 2048 ± 171.
+     - major
+     - Not done yet. In test mode the model drives eps through the last Rin section and the short.
+     - listed in ``signoff/pending``; selftest bench

@@ -13,3 +13,27 @@ The clocks bench's operating point went to NaN at ss, 1.08 V, -40 C after gmin a
 ## Phi2 too short at the slow corner
 
 The first cut gave phi2 1.45 ns at slow, because the phi1 sense path into phi2's NOR went through two weak inverters and left a 445 ps gap. The driven PHI1 net now feeds phi2's NOR directly and the NOR and taper stages are larger, which gives gaps of 137 to 311 ps and phi2 widths of 1.58 to 1.79 ns over the corners (clocks bench).
+
+## Quantizer decision at the slow corner
+
+The first StrongARM read 1.71 ns at slow against 0.8 ns (quantizer bench), because its outputs climbed through three series PMOS at 1.08 V and -40 C and the decision then passed through inverters and a NAND latch with a two-high stack. The input pair and the tail are now wider, the regenerative NMOS use L = 0.25 um for their lower threshold, the reset devices are minimum width, and each latch output sets the SR latch through a direct NMOS pull-down on the falling side. The quantizer bench reads 0.795 ns at slow, 0.394 ns at tt and 0.257 ns at fast.
+
+## Half the feedback charge from the VREFP switch
+
+With the VREFP switch drawn as one 40 um PMOS finger, the loop bench at tt read a ones density of 0.670 for a DC input of +0.25 of full scale (ideal 0.625), and a -6 dBFS sine came out at 0.64 of full scale. ngspice's sg13_lv_pmos gives a wide single finger a fifteenth of its current, so the bottom plate never reached VREFP in phi2. The switch is now four fingers of 10 um, and every MOS device in the project has fingers of 10 um or less. The loop bench then read 0.625 and 0.469 of full scale.
+
+## Noise bench lost its scalars between analyses
+
+The first noise run at tt printed no input_uvrms, because the resistance and temperature measured in the operating-point plot were not visible in the noise plot where the sampling term was computed. The bench now carries them across as variables and computes the sampling term before the noise analysis.
+
+## C1 read from the reference side
+
+The noise bench read C1 as 262 fF at tt, because the current at the reference source also charges the bottom plate's parasitic to the substrate. It now takes the current at the eps side, which gives 195.1 fF at tt, and prints the bottom plate's parasitic (67 fF) apart.
+
+## CMFB bench silent on a dead loop
+
+With the CMFB sense swapped, the outputs went to the rail, the common-mode loop gain never reached unity, and the cmfb bench printed no phase margin. It now prints -180 degrees in that case, since such a loop holds no common mode.
+
+## In-band noise at slow passives and 85 C
+
+The noise bench reads 76.5 uVrms at the slow corner at 85 C against the specification's 70 uVrms (schematic, code-free front end with C1 at 214 fF). Of the 60.9 uV that .noise gives, Rin accounts for about 42 uV, so the integrator adds about 44 uV against its 20 uV budget. The RC trim lowers the sampling term at this corner, and the integrator's noise must come down as well. This is open and listed in the pending file.
