@@ -36,4 +36,4 @@ With the CMFB sense swapped, the outputs went to the rail, the common-mode loop 
 
 ## In-band noise at slow passives and 85 C
 
-The noise bench reads 76.5 uVrms at the slow corner at 85 C against the specification's 70 uVrms (schematic, code-free front end with C1 at 214 fF). Of the 60.9 uV that .noise gives, Rin accounts for about 42 uV, so the integrator adds about 44 uV against its 20 uV budget. The RC trim lowers the sampling term at this corner, and the integrator's noise must come down as well. This is open and listed in the pending file.
+The noise bench reads 76.5 uVrms at the slow corner at 85 C against the specification's 70 uVrms (schematic, untrimmed front end with C1 at 214 fF). Of the 60.9 uV that .noise gives, Rin accounts for about 42 uV, so the integrator adds about 44 uV against its 20 uV budget. The RC trim lowers the sampling term at this corner, and the integrator's noise must come down as well. This is open and listed in the pending file.
