@@ -28,7 +28,7 @@ The first noise run at tt printed no input_uvrms, because the resistance and tem
 
 ## C1 read from the reference side
 
-The noise bench read C1 as 262 fF at tt, because the current at the reference source also charges the bottom plate's parasitic to the substrate. It now takes the current at the eps side, which gives 195.1 fF at tt, and prints the bottom plate's parasitic (67 fF) apart.
+The noise bench read C1 as 262 fF at tt, because the current at the reference source also charges the bottom plate's parasitic to the substrate. It now takes the current at the eps side, which gives 195.1 fF at tt, and prints the bottom plate's parasitic (64 fF) apart.
 
 ## CMFB bench silent on a dead loop
 
