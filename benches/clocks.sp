@@ -30,26 +30,26 @@ XMbitb_p bitb bitb_in vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u ng=1
 * device under test
 Xdut clk bit bitb phi1 phi2 selp seln clkq vdd 0 clock_gen
 
-* PHI1 load, four sampling switches
-XMl1a vcm phi1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XMl1b vcm phi1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XMl1c vcm phi1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XMl1d vcm phi1 vcm 0 sg13_lv_nmos w=2u l=0.13u ng=1
-Cl_phi1 phi1 0 10f
+* PHI1 load, the four reset switches of the front end
+XMl1a vcm phi1 vcm 0 sg13_lv_nmos w=5u l=0.13u ng=1
+XMl1b vcm phi1 vcm 0 sg13_lv_nmos w=5u l=0.13u ng=1
+XMl1c vcm phi1 vcm 0 sg13_lv_nmos w=5u l=0.13u ng=1
+XMl1d vcm phi1 vcm 0 sg13_lv_nmos w=5u l=0.13u ng=1
+Cl_phi1 phi1 0 15f
 
-* PHI2 load, two charge-transfer switches
-XMl2a vcm phi2 vcm 0 sg13_lv_nmos w=8u l=0.13u ng=1
-XMl2b vcm phi2 vcm 0 sg13_lv_nmos w=8u l=0.13u ng=1
-Cl_phi2 phi2 0 10f
+* PHI2 load, the two transfer switches
+XMl2a vcm phi2 vcm 0 sg13_lv_nmos w=16u l=0.2u ng=2
+XMl2b vcm phi2 vcm 0 sg13_lv_nmos w=16u l=0.2u ng=2
+Cl_phi2 phi2 0 15f
 
-* SELP load, reference switch and level-shift inverter
-XMlp vrefn selp vrefn 0 sg13_lv_nmos w=8u l=0.13u ng=1
+* SELP load, VREFN switch and the VREFP switch's local inverter
+XMlp vrefn selp vrefn 0 sg13_lv_nmos w=10u l=0.13u ng=1
 XMlp_n selp_out selp 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XMlp_p selp_out selp vdd_bench vdd_bench sg13_lv_pmos w=4u l=0.13u ng=1
 Cl_selp selp 0 10f
 
-* SELN load, reference switch and level-shift inverter
-XMln vrefp seln vrefp 0 sg13_lv_nmos w=8u l=0.13u ng=1
+* SELN load, the same on the other side
+XMln vrefn seln vrefn 0 sg13_lv_nmos w=10u l=0.13u ng=1
 XMln_n seln_out seln 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XMln_p seln_out seln vdd_bench vdd_bench sg13_lv_pmos w=4u l=0.13u ng=1
 Cl_seln seln 0 10f

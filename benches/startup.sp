@@ -17,11 +17,11 @@ Cpn epsn 0 16p
 * Device under test
 Xdut epsp epsn outp outn vcm vdd 0 gmc_integrator
 
-* Quantizer input load
-XMLP vdd outp vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMLN vdd outn vdd vdd sg13_lv_pmos w=4u l=0.13u
-Cwp outp 0 5f
-Cwn outn 0 5f
+* Quantizer as the load, held in reset
+Vclkq clkq 0 0
+Xload outp outn clkq bit bitb vdd 0 quantizer
+Cwp outp 0 10f
+Cwn outn 0 10f
 
 .option method=gear reltol=1e-4
 .control

@@ -24,8 +24,8 @@ XMnor1_pb n1 fb2 nor1_mid VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 $ series pair, do
 * drive PHI1
 XMp1a_n p1b n1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ taper stage into the driver
 XMp1a_p p1b n1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 $ taper stage into the driver
-XMp1d_n PHI1 p1b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ four 2u switch gates plus wiring, about 35 fF
-XMp1d_p PHI1 p1b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ same load, edges under 100 ps at slow
+XMp1d_n PHI1 p1b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ four 5u reset switch gates plus wiring, about 45 fF
+XMp1d_p PHI1 p1b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
 
 * gate phi2 with PHI1
 * Take PHI1 from the driven net so that phi2 waits for the switch gates themselves.
@@ -37,15 +37,15 @@ XMnor2_pb n2 clkd nor2_mid VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, dou
 * drive PHI2
 XMp2a_n p2b n2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ taper stage into the driver
 XMp2a_p p2b n2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ taper stage into the driver
-XMp2d_n PHI2 p2b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ two 8u switch gates plus wiring, about 45 fF
-XMp2d_p PHI2 p2b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 $ same load, edges under 100 ps at slow
+XMp2d_n PHI2 p2b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ two 16u transfer switch gates at L = 0.2 um plus wiring, about 80 fF
+XMp2d_p PHI2 p2b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 $ twice the NMOS; edges of 92 to 141 ps over the corners (clocks bench)
 
 * gate SELP with BIT
 XMselpa_na selpb n2 selpa_mid VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ series pair, doubled
 XMselpa_nb selpa_mid BIT VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ series pair, doubled
 XMselpa_pa selpb n2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ near the PHI2 taper, so SEL falls with PHI2
 XMselpa_pb selpb BIT VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ near the PHI2 taper, so SEL falls with PHI2
-XMselpd_n SELP selpb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ 8u switch gate plus inverter input, about 40 fF
+XMselpd_n SELP selpb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ 10u switch gate plus inverter input, about 35 fF
 XMselpd_p SELP selpb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ same load
 
 * gate SELN with BITB
@@ -53,7 +53,7 @@ XMselna_na selnb n2 selna_mid VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ series pair
 XMselna_nb selna_mid BITB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ series pair, doubled
 XMselna_pa selnb n2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ near the PHI2 taper, so SEL falls with PHI2
 XMselna_pb selnb BITB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ near the PHI2 taper, so SEL falls with PHI2
-XMselnd_n SELN selnb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ 8u switch gate plus inverter input, about 40 fF
+XMselnd_n SELN selnb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ 10u switch gate plus inverter input, about 35 fF
 XMselnd_p SELN selnb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ same load
 
 * release CLKQ and phi1 once PHI2, SELP and SELN are all low

@@ -37,3 +37,7 @@ With the CMFB sense swapped, the outputs went to the rail, the common-mode loop 
 ## In-band noise at slow passives and 85 C
 
 The noise bench reads 76.5 uVrms at the slow corner at 85 C against the specification's 70 uVrms (schematic, untrimmed front end with C1 at 214 fF). Of the 60.9 uV that .noise gives, Rin accounts for about 42 uV, so the integrator adds about 44 uV against its 20 uV budget. The RC trim lowers the sampling term at this corner, and the integrator's noise must come down as well. This is open and listed in the pending file.
+
+## Stale loads in the block benches
+
+The clocks bench loaded PHI1 and PHI2 with 2 um and 8 um switch gates, and the cmfb and startup benches loaded the integrator with one 4 um PMOS gate, while the front end's switches are 5 um and 16 um and the quantizer's input pair grew to 12 um. The clocks bench now carries the front end's switch sizes, which slows the phi2 edges to 141 ps at slow and shortens phi2 there to 1.55 ns (from 1.58 ns). The cmfb and startup benches now load the integrator with the quantizer itself, held in reset, and the phase margin moves by less than 0.2 degrees.
