@@ -31,7 +31,7 @@ The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the ki
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-22 (`signoff run signoff/modulator.toml`) on the schematics with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives, 1.32 V, 85 C). The noise row is judged at 85 C at each corner.
+Every figure below comes from the sign-off run of 2026-12-22 (`signoff run signoff/modulator.toml`, as `.ci/run` calls it in a fresh clone) on the schematics with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives, 1.32 V, 85 C). The noise row is judged at 85 C at each corner.
 
 | figure | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below comes from the sign-off run of 2026-12-22 (`signoff run signo
 | peak residue at eps (mV) | loop | 11.05 | 10.47 | 14.79 | at most 80 |
 | power, supply and reference (mW) | loop | 0.671 | 0.436 | 0.970 | at most 1.5, judged at tt |
 | quantizer decision, 1 mV (ns) | quantizer | 0.394 | 0.795 | 0.257 | at most 0.8 |
-| CMFB phase margin (deg) | cmfb | 66.7 | 71.3 | 65.8 | at least 50 |
+| CMFB phase margin (deg) | cmfb | 66.5 | 71.1 | 65.6 | at least 50 |
 | in-band input noise at 85 C (uVrms, estimate) | noise | 67.6 | 76.5 | 59.7 | at most 70 |
 | bias settling after the supply ramp (us) | startup | 0 | 0 | 0 | at most 5 |
 | ones density, DC input of +0.25 of full scale | loop | 0.625 | 0.610 | 0.650 | ideal 0.625, no row yet |
