@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := loop quantizer clocks cmfb noise startup
 
-.PHONY: all test unit signoff $(BENCHES) clean
+.PHONY: all test unit signoff layout $(BENCHES) clean
 
 # convert a -6 dBFS sine at typical
 all: loop
@@ -13,6 +13,17 @@ all: loop
 # run one bench at one corner
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# draw the core blocks from the kit's PCells
+LAYOUTS := rsc_lpf gmc_integrator
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	klayout -zz -rd output=$@ -r $<
 
 # run the measurement tests
 unit:
@@ -28,7 +39,7 @@ signoff:
 	echo "make: open items in signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+test: unit layout signoff
 
 clean:
 	rm -rf build

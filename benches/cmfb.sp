@@ -14,7 +14,8 @@ Cpp epsp 0 16p
 Cpn epsn 0 16p
 
 * Device under test
-Xdut epsp epsn outp outn vcm vdd 0 gmc_integrator
+.include $ROOT/benches/trim.inc
+Xdut epsp epsn outp outn vcm TRIM0 TRIM1 TRIM2 vdd 0 gmc_integrator
 
 * Quantizer as the load, held in reset
 Vclkq clkq 0 0

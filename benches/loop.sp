@@ -28,7 +28,8 @@ Rclock clock_source CLK 50
 Vtest test_source 0 0
 Rtest test_source TEST 50
 
-X1 INP INN VREFP VREFN VCM CLK TEST BIT VDD 0 modulator
+.include $ROOT/benches/trim.inc
+X1 INP INN VREFP VREFN VCM CLK TEST TRIM0 TRIM1 TRIM2 BIT VDD 0 modulator
 
 * BIT pin load: one gate and the pad wiring
 XMloadp bit_load BIT VDD VDD sg13_lv_pmos w=2u l=0.13u

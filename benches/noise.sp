@@ -20,7 +20,8 @@ Rinn cm_source INN 50
 
 * front end idle, as between transfers
 Vlow low 0 0
-X1 INP INN VREFP VREFN VCM EPSP EPSN low low low low low VDD 0 rsc_lpf
+.include $ROOT/benches/trim.inc
+X1 INP INN VREFP VREFN VCM EPSP EPSN low low low low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
 
 * switched capacitor as its noiseless equivalent
 * .noise sees C1 as an open capacitor, so each eps is loaded here by Ts/C1 with no noise of its own.
@@ -28,7 +29,7 @@ Rscp EPSP VCM {requivalent} noisy=0
 Rscn EPSN VCM {requivalent} noisy=0
 
 * integrator loaded by the quantizer in reset
-X2 EPSP EPSN OUTP OUTN VCM VDD 0 gmc_integrator
+X2 EPSP EPSN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 VDD 0 gmc_integrator
 X3 OUTP OUTN low bit bitb VDD 0 quantizer
 
 * second front end for the transfer path
@@ -40,7 +41,7 @@ Vtau_refp tau_refp 0 dc {vrefp} ac 1
 Vtau_refn tau_refn 0 dc {vrefn} ac 1
 Vtau_epsp tau_epsp 0 {vcm}
 Vtau_epsn tau_epsn 0 {vcm}
-X4 tp tn tau_refp tau_refn cm_source tau_epsp tau_epsn low high high low low VDD 0 rsc_lpf
+X4 tp tn tau_refp tau_refn cm_source tau_epsp tau_epsn low high high low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
 
 * circuit temperature for kT
 Btemperature temperature 0 V=temper

@@ -15,7 +15,14 @@ Cpp epsp 0 16p
 Cpn epsn 0 16p
 
 * Device under test
-Xdut epsp epsn outp outn vcm vdd 0 gmc_integrator
+* trim code from the same ramping supply
+.param trim0 = {trim - 2*floor(trim/2)}
+.param trim1 = {floor(trim/2) - 2*floor(trim/4)}
+.param trim2 = {floor(trim/4)}
+Vtrim0 TRIM0 0 pwl(0 0 10u {vdd*trim0})
+Vtrim1 TRIM1 0 pwl(0 0 10u {vdd*trim1})
+Vtrim2 TRIM2 0 pwl(0 0 10u {vdd*trim2})
+Xdut epsp epsn outp outn vcm TRIM0 TRIM1 TRIM2 vdd 0 gmc_integrator
 
 * Quantizer as the load, held in reset
 Vclkq clkq 0 0

@@ -1,6 +1,6 @@
 * Gm-C integrator
 
-.subckt gmc_integrator EPSP EPSN OUTP OUTN VCM VDD VSS
+.subckt gmc_integrator EPSP EPSN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 VDD VSS
 
 * Constant-gm reference
 * L = 1 um on the PMOS mirrors keeps their output conductance from moving the current with VDD
@@ -84,8 +84,58 @@ XMCD nc nc VSS VSS sg13_lv_nmos w=40u l=1u ng=8
 * R_E*C_I = 6.25 ns
 XREP OUTP mp VSS rppd w=1u l=9.45u b=0
 XREN OUTN mn VSS rppd w=1u l=9.45u b=0
-XCIP mp VSS cap_cmim w=40.8u l=40.8u
-XCIN mn VSS cap_cmim w=40.8u l=40.8u
+* C_I, thirteen fixed units of C_I/16 (156 fF)
+XCIP1 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP2 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP3 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP4 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP5 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP6 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP7 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP8 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP9 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP10 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP11 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP12 mp VSS cap_cmim w=10.16u l=10.16u
+XCIP13 mp VSS cap_cmim w=10.16u l=10.16u
+XCIN1 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN2 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN3 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN4 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN5 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN6 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN7 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN8 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN9 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN10 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN11 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN12 mn VSS cap_cmim w=10.16u l=10.16u
+XCIN13 mn VSS cap_cmim w=10.16u l=10.16u
+
+* C_I trim units of 1, 2 and 4, switched at the bottom plate
+XCIPt01 mp tp0 cap_cmim w=10.16u l=10.16u
+XCIPt11 mp tp1 cap_cmim w=10.16u l=10.16u
+XCIPt12 mp tp1 cap_cmim w=10.16u l=10.16u
+XCIPt21 mp tp2 cap_cmim w=10.16u l=10.16u
+XCIPt22 mp tp2 cap_cmim w=10.16u l=10.16u
+XCIPt23 mp tp2 cap_cmim w=10.16u l=10.16u
+XCIPt24 mp tp2 cap_cmim w=10.16u l=10.16u
+XCINt01 mn tn0 cap_cmim w=10.16u l=10.16u
+XCINt11 mn tn1 cap_cmim w=10.16u l=10.16u
+XCINt12 mn tn1 cap_cmim w=10.16u l=10.16u
+XCINt21 mn tn2 cap_cmim w=10.16u l=10.16u
+XCINt22 mn tn2 cap_cmim w=10.16u l=10.16u
+XCINt23 mn tn2 cap_cmim w=10.16u l=10.16u
+XCINt24 mn tn2 cap_cmim w=10.16u l=10.16u
+
+* trim switches to VSS
+* 4 um a unit adds about 2% of R_E in series with that unit
+XMtip0 tp0 TRIM0 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMtip1 tp1 TRIM1 VSS VSS sg13_lv_nmos w=8u l=0.13u
+XMtip2 tp2 TRIM2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2
+XMtin0 tn0 TRIM0 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMtin1 tn1 TRIM1 VSS VSS sg13_lv_nmos w=8u l=0.13u
+XMtin2 tn2 TRIM2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2
 
 * Wire load estimates
 Cw_outp OUTP VSS 5f

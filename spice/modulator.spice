@@ -1,9 +1,9 @@
 * RSC-LPF delta-sigma modulator
-.subckt modulator INP INN VREFP VREFN VCM CLK TEST BIT VDD VSS
+.subckt modulator INP INN VREFP VREFN VCM CLK TEST TRIM0 TRIM1 TRIM2 BIT VDD VSS
 
 * front end and integrator
-Xfront INP INN VREFP VREFN VCM EPSP EPSN PHI1 PHI2 SELP SELN TEST VDD VSS rsc_lpf
-Xintegrator EPSP EPSN OUTP OUTN VCM VDD VSS gmc_integrator
+Xfront INP INN VREFP VREFN VCM EPSP EPSN PHI1 PHI2 SELP SELN TEST TRIM0 TRIM1 TRIM2 VDD VSS rsc_lpf
+Xintegrator EPSP EPSN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 VDD VSS gmc_integrator
 
 * quantizer and clocks
 Xquantizer OUTP OUTN CLKQ BIT BITB VDD VSS quantizer

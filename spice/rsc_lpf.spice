@@ -1,5 +1,5 @@
 * RSC-LPF front end
-.subckt rsc_lpf INP INN VREFP VREFN VCM EPSP EPSN PHI1 PHI2 SELP SELN TEST VDD VSS
+.subckt rsc_lpf INP INN VREFP VREFN VCM EPSP EPSN PHI1 PHI2 SELP SELN TEST TRIM0 TRIM1 TRIM2 VDD VSS
 
 * input resistors, positive side
 XRp1 INP TAPP1 VSS rppd w=1u l=38.65u b=0         ; 10 kohm, first third of Rin = Ts/C1
@@ -29,9 +29,59 @@ XCpn2 EPSN VSS cap_cmim w=51.3u l=51.3u
 XCpn3 EPSN VSS cap_cmim w=51.3u l=51.3u
 XCpn4 EPSN VSS cap_cmim w=51.3u l=51.3u
 
-* feedback capacitors C1
-XC1p TOPP BOTP cap_cmim w=11.35u l=11.35u          ; 195 fF, Rin*C1 = Ts
-XC1n TOPN BOTN cap_cmim w=11.35u l=11.35u
+* feedback capacitor C1, thirteen fixed units
+* Top plates face eps, so the bottom plate's larger parasitic hangs on the reference side.
+XC1p1 TOPP BOTP cap_cmim w=2.8u l=2.8u   ; 12.2 fF, C1/16 at code 3
+XC1p2 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p3 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p4 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p5 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p6 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p7 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p8 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p9 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p10 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p11 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p12 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1p13 TOPP BOTP cap_cmim w=2.8u l=2.8u
+XC1n1 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n2 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n3 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n4 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n5 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n6 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n7 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n8 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n9 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n10 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n11 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n12 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1n13 TOPN BOTN cap_cmim w=2.8u l=2.8u
+
+* C1 trim units of 1, 2 and 4
+XC1pt01 TRP0 BOTP cap_cmim w=2.8u l=2.8u
+XC1pt11 TRP1 BOTP cap_cmim w=2.8u l=2.8u
+XC1pt12 TRP1 BOTP cap_cmim w=2.8u l=2.8u
+XC1pt21 TRP2 BOTP cap_cmim w=2.8u l=2.8u
+XC1pt22 TRP2 BOTP cap_cmim w=2.8u l=2.8u
+XC1pt23 TRP2 BOTP cap_cmim w=2.8u l=2.8u
+XC1pt24 TRP2 BOTP cap_cmim w=2.8u l=2.8u
+XC1nt01 TRN0 BOTN cap_cmim w=2.8u l=2.8u
+XC1nt11 TRN1 BOTN cap_cmim w=2.8u l=2.8u
+XC1nt12 TRN1 BOTN cap_cmim w=2.8u l=2.8u
+XC1nt21 TRN2 BOTN cap_cmim w=2.8u l=2.8u
+XC1nt22 TRN2 BOTN cap_cmim w=2.8u l=2.8u
+XC1nt23 TRN2 BOTN cap_cmim w=2.8u l=2.8u
+XC1nt24 TRN2 BOTN cap_cmim w=2.8u l=2.8u
+
+* trim switches on the top-plate side
+* Each group's own R*C stays near 10 ps at slow, a twentieth of the transfer's.
+XMtrp0 TOPP TRIM0 TRP0 VSS sg13_lv_nmos w=2u l=0.13u
+XMtrp1 TOPP TRIM1 TRP1 VSS sg13_lv_nmos w=4u l=0.13u
+XMtrp2 TOPP TRIM2 TRP2 VSS sg13_lv_nmos w=8u l=0.13u
+XMtrn0 TOPN TRIM0 TRN0 VSS sg13_lv_nmos w=2u l=0.13u
+XMtrn1 TOPN TRIM1 TRN1 VSS sg13_lv_nmos w=4u l=0.13u
+XMtrn2 TOPN TRIM2 TRN2 VSS sg13_lv_nmos w=8u l=0.13u
 
 * phi1 reset of both plates to VCM
 XMrtp TOPP PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u   ; 1.16 kohm series at slow, 6 time constants in phi1
