@@ -50,10 +50,20 @@ echo "fin_hz 1e6" > loop.params
 echo "settle_clocks $&settle_clocks" >> loop.params
 
 * run the sine
-save v(VDD) v(BIT) v(CLK) v(x1.PHI1) v(x1.PHI2) v(x1.SELP) v(x1.SELN) v(x1.EPSP) v(x1.EPSN) i(Vsupply) i(Vrefp_source) i(Vrefn_source) i(Vcm_source) v(refp_source) v(refn_source) v(cm_source)
+save v(VDD) v(BIT) v(CLK) v(x1.PHI1) v(x1.PHI2) v(x1.SELP) v(x1.SELN) v(x1.EPSP) v(x1.EPSN) i(Vsupply) i(Vrefp_source) i(Vrefn_source) i(Vcm_source) v(refp_source) v(refn_source) v(cm_source) v(VREFP) v(VREFN) v(x1.xfront.BOTP) v(x1.xfront.BOTN) v(x1.xfront.TRP0) v(x1.xfront.TRP1) v(x1.xfront.TRP2) v(x1.xfront.TRN0) v(x1.xfront.TRN1) v(x1.xfront.TRN2)
 let stop = (settle_clocks + sine_clocks) * tperiod
 tran 50p $&stop
 wrdata loop_sine.dat v(BIT) v(CLK) v(x1.PHI1) v(x1.PHI2) v(x1.SELP) v(x1.SELN)
+wrdata loop_plates.dat v(x1.PHI2) v(x1.SELP) v(x1.SELN) v(VREFP) v(VREFN) v(x1.xfront.BOTP) v(x1.xfront.BOTN)
+
+* find the lowest voltage on the trim units' plates
+let plate_low = vecmin(v(x1.xfront.TRP0))
+let plate_low = min(plate_low, vecmin(v(x1.xfront.TRP1)))
+let plate_low = min(plate_low, vecmin(v(x1.xfront.TRP2)))
+let plate_low = min(plate_low, vecmin(v(x1.xfront.TRN0)))
+let plate_low = min(plate_low, vecmin(v(x1.xfront.TRN1)))
+let plate_low = min(plate_low, vecmin(v(x1.xfront.TRN2)))
+echo "trim_plate_min_v = $&plate_low"
 
 * measure residue over 200 clocks after settling
 let from = settle_clocks * tperiod

@@ -15,6 +15,7 @@ from measure.bitstream import (  # noqa: E402
     read_columns,
     sample_bits,
 )
+from measure.settling import plate_settling  # noqa: E402
 
 
 def read_params(path):
@@ -90,6 +91,14 @@ def main():
     print(f"gap_ps = {gap * 1e12:.1f}")
     print(f"bit_margin_ns = {margin * 1e9:.3f}")
     print(f"bit_moves_under_select = {moves}")
+
+    print("loop_post: reading the C1 plates", flush=True)
+    plates = read_columns(os.path.join(folder, "loop_plates.dat"), 14)
+    time = plates[:, 0]
+    phi2, selp, seln, vrefp, vrefn, bottom_p, bottom_n = (plates[:, k] for k in range(1, 14, 2))
+    error_one, error_zero = plate_settling(time, phi2, selp, seln, (bottom_p, bottom_n), (vrefp, vrefn), vdd)
+    print(f"phi2_settle_one_mv = {error_one * 1e3:.3f}")
+    print(f"phi2_settle_zero_mv = {error_zero * 1e3:.3f}")
 
     print("loop_post: reading the DC run", flush=True)
     dc = read_columns(os.path.join(folder, "loop_dc.dat"), 4)

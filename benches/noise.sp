@@ -39,9 +39,18 @@ Vtp tp 0 {vcm+0.01}
 Vtn tn 0 {vcm}
 Vtau_refp tau_refp 0 dc {vrefp} ac 1
 Vtau_refn tau_refn 0 dc {vrefn} ac 1
-Vtau_epsp tau_epsp 0 {vcm}
+Vtau_epsp tau_epsp 0 dc {vcm} ac 0
 Vtau_epsn tau_epsn 0 {vcm}
-X4 tp tn tau_refp tau_refn cm_source tau_epsp tau_epsn low high high low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
+Vphi2 tau_phi2 0 {vdd}
+X4 tp tn tau_refp tau_refn cm_source tau_epsp tau_epsn low tau_phi2 high low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
+
+* integrator output load, read with a current into one output
+* The quantizer and the top level's wire estimate load it as in the loop.
+X5 EPSP EPSN load_outp load_outn VCM TRIM0 TRIM1 TRIM2 VDD 0 gmc_integrator
+X6 load_outp load_outn low load_bit load_bitb VDD 0 quantizer
+Cw_load_outp load_outp 0 10f
+Cw_load_outn load_outn 0 10f
+Iload 0 load_outp dc 0 ac 0
 
 * circuit temperature for kT
 Btemperature temperature 0 V=temper
@@ -88,18 +97,48 @@ let c_reference = -1 / (omega * imag(zbottom))
 let c1_bottom_ff = (real(c_reference) - c1) * 1e15
 echo "c1_bottom_ff = $&c1_bottom_ff"
 
-* compute the sampling term of both sides, 4kT Rin^2 C1 fs each
+* print the phi2 path resistance and the RC product at the code in use
+let phi2_resistance = max(real(zn), real(zp))
+echo "phi2_resistance_ohm = $&phi2_resistance"
+let rc_product = $rin_value * c1 / tperiod
+echo "rc_product = $&rc_product"
+set c1_value = "$&c1"
+
+* read the top plate's own capacitance C_T as what phi2 adds at eps beyond C1
+alter Vtau_refp acmag = 0
+alter Vtau_refn acmag = 0
+alter Vtau_epsp acmag = 1
+ac lin 1 100meg 100meg
+let c_on = imag(-i(Vtau_epsp)) / (2 * pi * 100e6)
+set c_on_value = "$&c_on"
+alter Vphi2 dc = 0
+ac lin 1 100meg 100meg
+let c_off = imag(-i(Vtau_epsp)) / (2 * pi * 100e6)
+let c_top = $c_on_value - c_off - $c1_value
+let c_top_ff = c_top * 1e15
+echo "c_top_ff = $&c_top_ff"
+set c_top_value = "$&c_top"
+
+* read the integrator's output capacitance at 1 GHz, where R_E hides C_I
+alter Iload acmag = 1
+ac lin 1 1g 1g
+let y_out = 1 / v(load_outp)
+let c_out = imag(y_out) / (2 * pi * 1e9)
+let c_out_ff = c_out * 1e15
+echo "integrator_load_ff = $&c_out_ff"
+
+* compute the sampling term of both sides, 4kT Rin^2 (C1 + C_T) fs each
 * Each analysis starts a new plot, so scalars cross between them as variables.
-let sampling = sqrt(2 * 4 * boltzmann * $kelvin_value * $rin_value^2 * c1 / tperiod * bandwidth)
+let sampling = sqrt(2 * 4 * boltzmann * $kelvin_value * $rin_value^2 * ($c1_value + $c_top_value) / tperiod * bandwidth)
 let sampling_uv = sampling * 1e6
 set sampling_value = "$&sampling_uv"
 
 * integrate the noise over the signal band
-let requivalent = tperiod / c1
+* C_T is reset in phi1 too, so it loads eps with C1.
+let requivalent = tperiod / ($c1_value + $c_top_value)
 alterparam requivalent = $&requivalent
 reset
 noise v(OUTP,OUTN) Vin_diff dec 40 1k 2meg
-setplot noise2
 let circuit_uv = inoise_total * 1e6
 echo "circuit_noise_uvrms = $&circuit_uv"
 

@@ -91,8 +91,9 @@ XMrbn BOTN PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u
 
 * phi2 transfer into eps
 * L = 0.2 um conducts better than minimum length at 0.35 V on the slow corner.
-XMxp TOPP PHI2 EPSP VSS sg13_lv_nmos w=16u l=0.2u ng=2    ; 140 ohm at slow with body effect
-XMxn TOPN PHI2 EPSN VSS sg13_lv_nmos w=16u l=0.2u ng=2
+* Its channel counts in the top plate's capacitance, so it is no wider than the 0.89 kohm path needs.
+XMxp TOPP PHI2 EPSP VSS sg13_lv_nmos w=10u l=0.2u ng=1    ; 225 ohm at slow with body effect
+XMxn TOPN PHI2 EPSN VSS sg13_lv_nmos w=10u l=0.2u ng=1
 
 * reference selection, BIT = 1 pulls the positive side down
 XMfpn BOTP SELP VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=1     ; 76 ohm at slow

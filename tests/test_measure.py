@@ -181,3 +181,45 @@ def test_non_binary_bits_fail():
         ones_density([0, 1, 2])
     with pytest.raises(MeasureError):
         ones_density([])
+
+
+# phi2 settling of the C1 bottom plates
+
+def _phi2_case(error_p=0.0, error_n=0.0, swap=False):
+    from measure.settling import plate_settling
+    vdd = 1.2
+    period = 3.90625e-9
+    time = np.arange(0, 8 * period, 5e-12)
+    phase = (time % period) / period
+    phi2 = np.where((phase > 0.55) & (phase < 0.95), vdd, 0.0)
+    select = np.where((time // period) % 2 == 0, 1.0, 0.0) * phi2
+    selp, seln = select, phi2 - select
+    if swap:
+        selp, seln = seln, selp
+    vrefp = np.full_like(time, 0.65)
+    vrefn = np.full_like(time, 0.05)
+    one = ((time // period) % 2 == 0) != swap
+    bottom_p = np.where(one, 0.05 + error_p, 0.65 + error_n)
+    bottom_n = np.where(one, 0.65, 0.05)
+    return plate_settling(time, phi2, selp, seln, (bottom_p, bottom_n), (vrefp, vrefn), vdd)
+
+
+def test_settling_reads_each_value_of_bit():
+    one, zero = _phi2_case(error_p=0.002, error_n=-0.005)
+    assert one == pytest.approx(0.002, abs=1e-6)
+    assert zero == pytest.approx(0.005, abs=1e-6)
+
+
+def test_settling_errors_follow_the_select_lines():
+    one, zero = _phi2_case(error_p=0.005, error_n=0.002, swap=True)
+    assert one == pytest.approx(0.005, abs=1e-6)
+    assert zero == pytest.approx(0.002, abs=1e-6)
+
+
+def test_settling_rejects_phi2_that_never_ends():
+    from measure.bitstream import MeasureError
+    from measure.settling import plate_settling
+    time = np.linspace(0, 1e-8, 100)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        plate_settling(time, flat, flat, flat, (flat, flat), (flat, flat), 1.2)
