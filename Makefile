@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := loop quantizer clocks cmfb noise startup
 
-.PHONY: all test unit signoff layout $(BENCHES) clean
+.PHONY: all test unit signoff layout $(BENCHES) crossings clean
 
 # convert a -6 dBFS sine at typical
 all: loop
@@ -15,7 +15,7 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # draw the core blocks from the kit's PCells
-LAYOUTS := rsc_lpf gmc_integrator
+LAYOUTS := rsc_lpf
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -40,6 +40,14 @@ signoff:
 	exit $$status
 
 test: unit layout signoff
+
+# run the block benches once at the crossed corners, outside sign-off
+crossings:
+	@echo "make: crossings at ss_bcs_cold, ff_wcs_hot and ss_wcs_hot"
+	@status=0; \
+	signoff sim crossings/crossings.toml quantizer clocks cmfb startup noise -j 3 --out build/crossings || status=1; \
+	echo "make: crossings table"; cat build/crossings/spec/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build

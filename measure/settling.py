@@ -5,14 +5,18 @@ import numpy as np
 from measure.bitstream import MeasureError, crossings
 
 
-def plate_settling(time, phi2, selp, seln, plates, references, vdd):
+def plate_settling(time, phi2, selp, seln, plates, references, vdd, lead=100e-12):
     """Worst error of the C1 bottom plates against their references as phi2 ends.
+
+    Each plate is read lead seconds before phi2 falls through 90% of the supply,
+    so the charge that the switches inject as they open is not taken as settling.
 
     plates is (positive, negative) and references is (vrefp, vrefn). SELP high
     connects the positive plate to VREFN and the negative one to VREFP, SELN the
     other way round. Returns the worst error in volts with SELP and with SELN.
     """
-    ends = crossings(time, phi2, 0.9 * vdd, rising=False)
+    ends = crossings(time, phi2, 0.9 * vdd, rising=False) - lead
+    ends = ends[ends > time[0]]
     if len(ends) < 2:
         raise MeasureError("phi2 does not end twice")
 

@@ -9,11 +9,11 @@ XMclkd_n clkd clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one NOR inp
 XMclkd_p clkd clkb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ twice the NMOS
 
 * delay the phi1 clock
-* Hold phi1 on longer after CLK falls with two weak stages; this starts phi2 later and trims it to about 1.7 ns.
-XMdl1_n dl1 clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak on purpose, sets delay
-XMdl1_p dl1 clkb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak on purpose, sets delay
-XMdl2_n clkb2 dl1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ weak on purpose, sets delay
-XMdl2_p clkb2 dl1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ weak on purpose, sets delay
+* Hold phi1 on after CLK falls for two stages, so that phi2 starts after BIT has settled.
+XMdl1_n dl1 clkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ sets the delay from CLK falling to phi1 falling
+XMdl1_p dl1 clkb VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ sets the delay from CLK falling to phi1 falling
+XMdl2_n clkb2 dl1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ sets the delay from CLK falling to phi1 falling
+XMdl2_p clkb2 dl1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ sets the delay from CLK falling to phi1 falling
 
 * gate phi1 with the phi2 side's release
 XMnor1_na n1 clkb2 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ pull-down, one input high is enough
@@ -37,7 +37,7 @@ XMnor2_pb n2 clkd nor2_mid VDD sg13_lv_pmos w=3u l=0.13u ng=1 $ series pair, dou
 * drive PHI2
 XMp2a_n p2b n2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ taper stage into the driver
 XMp2a_p p2b n2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ taper stage into the driver
-XMp2d_n PHI2 p2b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ two 16u transfer switch gates at L = 0.2 um plus wiring, about 80 fF
+XMp2d_n PHI2 p2b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ two 10u transfer switch gates at L = 0.2 um plus wiring, about 80 fF
 XMp2d_p PHI2 p2b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 $ twice the NMOS; edges of 92 to 141 ps over the corners (clocks bench)
 
 * gate SELP with BIT

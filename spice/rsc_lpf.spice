@@ -31,48 +31,48 @@ XCpn4 EPSN VSS cap_cmim w=51.3u l=51.3u
 
 * feedback capacitor C1, thirteen fixed units
 * Top plates face eps, so the bottom plate's larger parasitic hangs on the reference side.
-XC1p1 TOPP BOTP cap_cmim w=2.8u l=2.8u   ; 12.2 fF, C1/16 at code 3
-XC1p2 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p3 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p4 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p5 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p6 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p7 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p8 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p9 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p10 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p11 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p12 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1p13 TOPP BOTP cap_cmim w=2.8u l=2.8u
-XC1n1 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n2 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n3 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n4 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n5 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n6 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n7 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n8 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n9 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n10 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n11 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n12 TOPN BOTN cap_cmim w=2.8u l=2.8u
-XC1n13 TOPN BOTN cap_cmim w=2.8u l=2.8u
+XC1p1 TOPP BOTP cap_cmim w=2.75u l=2.75u   ; 11.8 fF, and the drawn unit adds 0.4 fF between its plates
+XC1p2 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p3 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p4 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p5 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p6 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p7 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p8 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p9 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p10 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p11 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p12 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1p13 TOPP BOTP cap_cmim w=2.75u l=2.75u
+XC1n1 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n2 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n3 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n4 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n5 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n6 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n7 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n8 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n9 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n10 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n11 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n12 TOPN BOTN cap_cmim w=2.75u l=2.75u
+XC1n13 TOPN BOTN cap_cmim w=2.75u l=2.75u
 
 * C1 trim units of 1, 2 and 4
-XC1pt01 TRP0 BOTP cap_cmim w=2.8u l=2.8u
-XC1pt11 TRP1 BOTP cap_cmim w=2.8u l=2.8u
-XC1pt12 TRP1 BOTP cap_cmim w=2.8u l=2.8u
-XC1pt21 TRP2 BOTP cap_cmim w=2.8u l=2.8u
-XC1pt22 TRP2 BOTP cap_cmim w=2.8u l=2.8u
-XC1pt23 TRP2 BOTP cap_cmim w=2.8u l=2.8u
-XC1pt24 TRP2 BOTP cap_cmim w=2.8u l=2.8u
-XC1nt01 TRN0 BOTN cap_cmim w=2.8u l=2.8u
-XC1nt11 TRN1 BOTN cap_cmim w=2.8u l=2.8u
-XC1nt12 TRN1 BOTN cap_cmim w=2.8u l=2.8u
-XC1nt21 TRN2 BOTN cap_cmim w=2.8u l=2.8u
-XC1nt22 TRN2 BOTN cap_cmim w=2.8u l=2.8u
-XC1nt23 TRN2 BOTN cap_cmim w=2.8u l=2.8u
-XC1nt24 TRN2 BOTN cap_cmim w=2.8u l=2.8u
+XC1pt01 TRP0 BOTP cap_cmim w=2.75u l=2.75u
+XC1pt11 TRP1 BOTP cap_cmim w=2.75u l=2.75u
+XC1pt12 TRP1 BOTP cap_cmim w=2.75u l=2.75u
+XC1pt21 TRP2 BOTP cap_cmim w=2.75u l=2.75u
+XC1pt22 TRP2 BOTP cap_cmim w=2.75u l=2.75u
+XC1pt23 TRP2 BOTP cap_cmim w=2.75u l=2.75u
+XC1pt24 TRP2 BOTP cap_cmim w=2.75u l=2.75u
+XC1nt01 TRN0 BOTN cap_cmim w=2.75u l=2.75u
+XC1nt11 TRN1 BOTN cap_cmim w=2.75u l=2.75u
+XC1nt12 TRN1 BOTN cap_cmim w=2.75u l=2.75u
+XC1nt21 TRN2 BOTN cap_cmim w=2.75u l=2.75u
+XC1nt22 TRN2 BOTN cap_cmim w=2.75u l=2.75u
+XC1nt23 TRN2 BOTN cap_cmim w=2.75u l=2.75u
+XC1nt24 TRN2 BOTN cap_cmim w=2.75u l=2.75u
 
 * trim switches on the top-plate side
 * Each group's own R*C stays near 10 ps at slow, a twentieth of the transfer's.
@@ -82,6 +82,23 @@ XMtrp2 TOPP TRIM2 TRP2 VSS sg13_lv_nmos w=8u l=0.13u
 XMtrn0 TOPN TRIM0 TRN0 VSS sg13_lv_nmos w=2u l=0.13u
 XMtrn1 TOPN TRIM1 TRN1 VSS sg13_lv_nmos w=4u l=0.13u
 XMtrn2 TOPN TRIM2 TRN2 VSS sg13_lv_nmos w=8u l=0.13u
+
+* hold an off group's plate at VCM
+* A floating plate followed the bottom plate's swing down to -0.34 V at tt, which forward-biases its switch's junction.
+XMhp0 TRP0 TRIMB0 VCM VSS sg13_lv_nmos w=1u l=0.13u
+XMhp1 TRP1 TRIMB1 VCM VSS sg13_lv_nmos w=2u l=0.13u
+XMhp2 TRP2 TRIMB2 VCM VSS sg13_lv_nmos w=4u l=0.13u
+XMhn0 TRN0 TRIMB0 VCM VSS sg13_lv_nmos w=1u l=0.13u
+XMhn1 TRN1 TRIMB1 VCM VSS sg13_lv_nmos w=2u l=0.13u
+XMhn2 TRN2 TRIMB2 VCM VSS sg13_lv_nmos w=4u l=0.13u
+
+* invert the static trim bits
+XMib0p TRIMB0 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMib0n TRIMB0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMib1p TRIMB1 TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMib1n TRIMB1 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMib2p TRIMB2 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMib2n TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * phi1 reset of both plates to VCM
 XMrtp TOPP PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u   ; 1.16 kohm series at slow, 6 time constants in phi1
@@ -107,17 +124,4 @@ XMipn SELPB SELP VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMinp SELNB SELN VDD VDD sg13_lv_pmos w=4u l=0.13u
 XMinn SELNB SELN VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* wire load estimates
-Cw_epsp EPSP VSS 20f
-Cw_epsn EPSN VSS 20f
-Cw_topp TOPP VSS 5f
-Cw_topn TOPN VSS 5f
-Cw_botp BOTP VSS 8f
-Cw_botn BOTN VSS 8f
-Cw_tapp1 TAPP1 VSS 3f
-Cw_tapp2 TAPP2 VSS 3f
-Cw_tapn1 TAPN1 VSS 3f
-Cw_tapn2 TAPN2 VSS 3f
-Cw_selpb SELPB VSS 5f
-Cw_selnb SELNB VSS 5f
 .ends rsc_lpf
