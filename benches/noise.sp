@@ -46,7 +46,7 @@ X4 tp tn tau_refp tau_refn cm_source tau_epsp tau_epsn low tau_phi2 high low low
 
 * integrator output load, read with a current into one output
 * The quantizer and the top level's wire estimate load it as in the loop.
-X5 EPSP EPSN load_outp load_outn VCM TRIM0 TRIM1 TRIM2 VDD 0 gmc_integrator
+X5 VCM VCM load_outp load_outn VCM TRIM0 TRIM1 TRIM2 VDD 0 gmc_integrator
 X6 load_outp load_outn low load_bit load_bitb VDD 0 quantizer
 Cw_load_outp load_outp 0 10f
 Cw_load_outn load_outn 0 10f

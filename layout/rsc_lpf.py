@@ -251,16 +251,20 @@ rail_points["BOT"].append(bot_x)
 
 # place CP as four units, tops joined on TopMetal1 and bottoms on Metal5
 print("rsc_lpf: pole capacitor CP")
-CP_PITCH = 53.7
+# The block keeps its top-left corner, where eps and VSS reach it, whatever the unit size.
+CP_UNIT, CP_GAP, CP_TOP = 46.7, 2.4, 105.6
+cp_x = [0.6, 0.6 + CP_UNIT + CP_GAP]
+cp_y = [CP_TOP - 2 * CP_UNIT - CP_GAP, CP_TOP - CP_UNIT]
 for i in range(2):
     for j in range(2):
-        pcell(side, "cmim", {"w": "51.3u", "l": "51.3u"}, 0.6 + i * CP_PITCH, 0.6 + j * CP_PITCH)
+        pcell(side, "cmim", {"w": f"{CP_UNIT}u", "l": f"{CP_UNIT}u"}, cp_x[i], cp_y[j])
+gap_x, gap_y = cp_x[0] + CP_UNIT, cp_y[0] + CP_UNIT
 for j in range(2):
-    box(side, "m5", 52.0, 20.0 + j * CP_PITCH, 54.2, 32.0 + j * CP_PITCH)
-    box(side, "tm1", 51.0, 20.0 + j * CP_PITCH, 55.2, 32.0 + j * CP_PITCH)
+    box(side, "m5", gap_x + 0.1, cp_y[j] + 19.4, gap_x + CP_GAP - 0.1, cp_y[j] + 31.4)
+    box(side, "tm1", gap_x - 0.9, cp_y[j] + 19.4, gap_x + CP_GAP + 0.9, cp_y[j] + 31.4)
 for i in range(2):
-    box(side, "m5", 20.0 + i * CP_PITCH, 52.0, 32.0 + i * CP_PITCH, 54.2)
-    box(side, "tm1", 20.0 + i * CP_PITCH, 51.0, 32.0 + i * CP_PITCH, 55.2)
+    box(side, "m5", cp_x[i] + 19.4, gap_y + 0.1, cp_x[i] + 31.4, gap_y + CP_GAP - 0.1)
+    box(side, "tm1", cp_x[i] + 19.4, gap_y - 0.9, cp_x[i] + 31.4, gap_y + CP_GAP + 0.9)
 
 # connect the CP top plate to the eps spine and the bottom plate to VSS
 box(side, "tm1", eps_x - 1.0, 105.0, eps_x + 1.0, 107.9)

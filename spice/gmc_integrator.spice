@@ -29,25 +29,53 @@ XMS3 pb su VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XMT vs pb VDD VDD sg13_lv_pmos w=640u l=1u ng=128
 
 * Input pair
-* weak inversion at 2.3 uA per finger for 3 mS
+* 256 fingers in weak inversion: the pair's white noise falls with gm and its flicker noise with area.
 * Tie the bulk to VDD: the body effect raises the sources by about 70 mV, which the cascodes need at ff.
-XMIP xn EPSP vs VDD sg13_lv_pmos w=320u l=0.3u ng=64
-XMIN xp EPSN vs VDD sg13_lv_pmos w=320u l=0.3u ng=64
+XMIP xn EPSP vs VDD sg13_lv_pmos w=1280u l=0.3u ng=256
+XMIN xp EPSN vs VDD sg13_lv_pmos w=1280u l=0.3u ng=256
+
+* Cross-coupled neutralization
+* Each cap matches one device's gate-drain overlap (about 0.49 pF) from the opposite drain. Without it the
+* Miller multiplied overlap adds over 2 pF at each eps node, which raises the integrator noise referred to the input.
+XCNP xp EPSP cap_cmim w=18u l=18u
+XCNN xn EPSN cap_cmim w=18u l=18u
 
 * PMOS cascodes
-* a quarter of the pair's width keeps drain and overlap capacitance off the outputs
+* narrow against the pair to keep drain and overlap capacitance off the outputs
 XMCP OUTP vbpc xp xp sg13_lv_pmos w=80u l=0.3u ng=16
 XMCN OUTN vbpc xn xn sg13_lv_pmos w=80u l=0.3u ng=16
 
 * NMOS cascodes
-* wide enough to saturate below 0.2 V at ff, L = 1 um for output resistance
-XMNCP OUTP vbnc fp VSS sg13_lv_nmos w=100u l=1u ng=20
-XMNCN OUTN vbnc fn VSS sg13_lv_nmos w=100u l=1u ng=20
+* L = 0.5 um keeps them out of triode at ff above the degenerated sinks.
+* At 80 um their drains hold the output load under C_I/18 at ff, at some cost in DC gain there.
+XMNCP OUTP vbnc fp VSS sg13_lv_nmos w=80u l=0.5u ng=16
+XMNCN OUTN vbnc fn VSS sg13_lv_nmos w=80u l=0.5u ng=16
 
 * Sinks
-* 80 fingers at 1.9 uA each for weak inversion with 0.13 V across them
-XMSP fp nc VSS VSS sg13_lv_nmos w=400u l=1u ng=80
-XMSN fn nc VSS VSS sg13_lv_nmos w=400u l=1u ng=80
+* The source resistors (about 50 mV at tt) take over from the sinks' own channel and flicker noise,
+* which referred to the input exceeded the pair's before. Ten units match the mirror's single unit.
+XMSP fp nc sp VSS sg13_lv_nmos w=200u l=1u ng=40
+XMSN fn nc sn VSS sg13_lv_nmos w=200u l=1u ng=40
+XRDP1 sp VSS VSS rppd w=1u l=12u b=0
+XRDP2 sp VSS VSS rppd w=1u l=12u b=0
+XRDP3 sp VSS VSS rppd w=1u l=12u b=0
+XRDP4 sp VSS VSS rppd w=1u l=12u b=0
+XRDP5 sp VSS VSS rppd w=1u l=12u b=0
+XRDP6 sp VSS VSS rppd w=1u l=12u b=0
+XRDP7 sp VSS VSS rppd w=1u l=12u b=0
+XRDP8 sp VSS VSS rppd w=1u l=12u b=0
+XRDP9 sp VSS VSS rppd w=1u l=12u b=0
+XRDP10 sp VSS VSS rppd w=1u l=12u b=0
+XRDN1 sn VSS VSS rppd w=1u l=12u b=0
+XRDN2 sn VSS VSS rppd w=1u l=12u b=0
+XRDN3 sn VSS VSS rppd w=1u l=12u b=0
+XRDN4 sn VSS VSS rppd w=1u l=12u b=0
+XRDN5 sn VSS VSS rppd w=1u l=12u b=0
+XRDN6 sn VSS VSS rppd w=1u l=12u b=0
+XRDN7 sn VSS VSS rppd w=1u l=12u b=0
+XRDN8 sn VSS VSS rppd w=1u l=12u b=0
+XRDN9 sn VSS VSS rppd w=1u l=12u b=0
+XRDN10 sn VSS VSS rppd w=1u l=12u b=0
 
 * PMOS cascode bias
 * Draw this branch from the pair's source so that the pair keeps Rs*I of drain-source voltage.
@@ -63,9 +91,9 @@ XMBS vbpc nb VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 * two fingers against MR1's 6 for 4.7 uA
 XMBN vbnc pb VDD VDD sg13_lv_pmos w=10u l=1u ng=2
 * one cascode finger, its source lifted to the sinks' drain voltage
-XMBD vbnc vbnc bn VSS sg13_lv_nmos w=5u l=1u ng=1
-* about 0.15 V at 4.9 uA, 20 mV above the sinks' drain at tt
-XRn bn VSS VSS rppd w=0.5u l=62u b=0
+XMBD vbnc vbnc bn VSS sg13_lv_nmos w=5u l=0.5u ng=1
+* lifts the cascode gate to hold the sinks' drain near 0.15 V at tt
+XRn bn VSS VSS rppd w=0.5u l=70u b=0
 
 * Common-mode feedback
 * Give each sensing pair seven fingers against MR1's 6 (17 uA): the extra finger covers
@@ -77,56 +105,58 @@ XMSA1 VSS OUTP ca VDD sg13_lv_pmos w=10u l=0.3u ng=2
 XMSA2 nc VCM ca VDD sg13_lv_pmos w=10u l=0.3u ng=2
 XMSB1 VSS OUTN cb VDD sg13_lv_pmos w=10u l=0.3u ng=2
 XMSB2 nc VCM cb VDD sg13_lv_pmos w=10u l=0.3u ng=2
-* a tenth of one sink, so the sinks carry ten times the sensed current
-XMCD nc nc VSS VSS sg13_lv_nmos w=40u l=1u ng=8
+* a tenth of one sink with one resistor unit, so the sinks carry ten times the sensed current
+XMCD nc nc sd VSS sg13_lv_nmos w=20u l=1u ng=4
+XRDD sd VSS VSS rppd w=1u l=12u b=0
 
 * Integrating loads
 * R_E*C_I = 6.25 ns
-XREP OUTP mp VSS rppd w=1u l=9.45u b=0
-XREN OUTN mn VSS rppd w=1u l=9.45u b=0
-* C_I, thirteen fixed units of C_I/16 (156 fF)
-XCIP1 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP2 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP3 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP4 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP5 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP6 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP7 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP8 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP9 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP10 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP11 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP12 mp VSS cap_cmim w=10.16u l=10.16u
-XCIP13 mp VSS cap_cmim w=10.16u l=10.16u
-XCIN1 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN2 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN3 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN4 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN5 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN6 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN7 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN8 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN9 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN10 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN11 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN12 mn VSS cap_cmim w=10.16u l=10.16u
-XCIN13 mn VSS cap_cmim w=10.16u l=10.16u
+* C_I and R_E follow the pair's gm of about 4 mS, so gm*Ts/C_I and gm*R_E hold their loop values.
+XREP OUTP mp VSS rppd w=1u l=7.02u b=0
+XREN OUTN mn VSS rppd w=1u l=7.02u b=0
+* C_I, thirteen fixed units of C_I/16 (208 fF)
+XCIP1 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP2 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP3 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP4 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP5 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP6 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP7 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP8 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP9 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP10 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP11 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP12 mp VSS cap_cmim w=11.74u l=11.74u
+XCIP13 mp VSS cap_cmim w=11.74u l=11.74u
+XCIN1 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN2 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN3 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN4 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN5 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN6 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN7 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN8 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN9 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN10 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN11 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN12 mn VSS cap_cmim w=11.74u l=11.74u
+XCIN13 mn VSS cap_cmim w=11.74u l=11.74u
 
 * C_I trim units of 1, 2 and 4, switched at the bottom plate
-XCIPt01 mp tp0 cap_cmim w=10.16u l=10.16u
-XCIPt11 mp tp1 cap_cmim w=10.16u l=10.16u
-XCIPt12 mp tp1 cap_cmim w=10.16u l=10.16u
-XCIPt21 mp tp2 cap_cmim w=10.16u l=10.16u
-XCIPt22 mp tp2 cap_cmim w=10.16u l=10.16u
-XCIPt23 mp tp2 cap_cmim w=10.16u l=10.16u
-XCIPt24 mp tp2 cap_cmim w=10.16u l=10.16u
-XCINt01 mn tn0 cap_cmim w=10.16u l=10.16u
-XCINt11 mn tn1 cap_cmim w=10.16u l=10.16u
-XCINt12 mn tn1 cap_cmim w=10.16u l=10.16u
-XCINt21 mn tn2 cap_cmim w=10.16u l=10.16u
-XCINt22 mn tn2 cap_cmim w=10.16u l=10.16u
-XCINt23 mn tn2 cap_cmim w=10.16u l=10.16u
-XCINt24 mn tn2 cap_cmim w=10.16u l=10.16u
+XCIPt01 mp tp0 cap_cmim w=11.74u l=11.74u
+XCIPt11 mp tp1 cap_cmim w=11.74u l=11.74u
+XCIPt12 mp tp1 cap_cmim w=11.74u l=11.74u
+XCIPt21 mp tp2 cap_cmim w=11.74u l=11.74u
+XCIPt22 mp tp2 cap_cmim w=11.74u l=11.74u
+XCIPt23 mp tp2 cap_cmim w=11.74u l=11.74u
+XCIPt24 mp tp2 cap_cmim w=11.74u l=11.74u
+XCINt01 mn tn0 cap_cmim w=11.74u l=11.74u
+XCINt11 mn tn1 cap_cmim w=11.74u l=11.74u
+XCINt12 mn tn1 cap_cmim w=11.74u l=11.74u
+XCINt21 mn tn2 cap_cmim w=11.74u l=11.74u
+XCINt22 mn tn2 cap_cmim w=11.74u l=11.74u
+XCINt23 mn tn2 cap_cmim w=11.74u l=11.74u
+XCINt24 mn tn2 cap_cmim w=11.74u l=11.74u
 
 * trim switches to VSS
 * 4 um a unit adds about 2% of R_E in series with that unit

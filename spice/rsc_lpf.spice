@@ -19,15 +19,15 @@ XMtn1 TAPN1 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
 XMtn2 TAPN2 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
 
 * pole capacitors CP
-* Four 3.95 pF units make 15.8 pF, and the integrator's gates and the switches bring eps to about 16 pF.
-XCpp1 EPSP VSS cap_cmim w=51.3u l=51.3u
-XCpp2 EPSP VSS cap_cmim w=51.3u l=51.3u
-XCpp3 EPSP VSS cap_cmim w=51.3u l=51.3u
-XCpp4 EPSP VSS cap_cmim w=51.3u l=51.3u
-XCpn1 EPSN VSS cap_cmim w=51.3u l=51.3u
-XCpn2 EPSN VSS cap_cmim w=51.3u l=51.3u
-XCpn3 EPSN VSS cap_cmim w=51.3u l=51.3u
-XCpn4 EPSN VSS cap_cmim w=51.3u l=51.3u
+* Four 3.28 pF units make 13.1 pF, and the integrator's input (2.8 pF differential) and the switches bring eps to about 16 pF.
+XCpp1 EPSP VSS cap_cmim w=46.7u l=46.7u
+XCpp2 EPSP VSS cap_cmim w=46.7u l=46.7u
+XCpp3 EPSP VSS cap_cmim w=46.7u l=46.7u
+XCpp4 EPSP VSS cap_cmim w=46.7u l=46.7u
+XCpn1 EPSN VSS cap_cmim w=46.7u l=46.7u
+XCpn2 EPSN VSS cap_cmim w=46.7u l=46.7u
+XCpn3 EPSN VSS cap_cmim w=46.7u l=46.7u
+XCpn4 EPSN VSS cap_cmim w=46.7u l=46.7u
 
 * feedback capacitor C1, thirteen fixed units
 * Top plates face eps, so the bottom plate's larger parasitic hangs on the reference side.

@@ -41,3 +41,27 @@ The noise bench reads 76.5 uVrms at the slow corner at 85 C against the specific
 ## Stale loads in the block benches
 
 The clocks bench loaded PHI1 and PHI2 with 2 um and 8 um switch gates, and the cmfb and startup benches loaded the integrator with one 4 um PMOS gate, while the front end's switches are 5 um and 16 um and the quantizer's input pair grew to 12 um. The clocks bench now carries the front end's switch sizes, which slows the phi2 edges to 141 ps at slow and shortens phi2 there to 1.55 ns (from 1.58 ns). The cmfb and startup benches now load the integrator with the quantizer itself, held in reset, and the phase margin moves by less than 0.2 degrees.
+
+## Top-plate capacitance above its budget
+
+The first trimmed front end read C_T, what phi2 adds at eps beyond C1, as 71.5 fF at tt at code 3 (c1_codes bench, schematic), against about 40 fF in the plan. Most of it is the phi2 switch's own channel and the junctions of the reset and trim switches. The phi2 switch is now 10 um wide instead of 16 um, since the 0.89 kohm path limit still holds with it, and C_T reads 59.4 fF on the schematic. The drawn front end reads 68.3 fF at code 3 (c1_codes bench on the extracted layout), so the noise bench adds the measured C_T to C1 in its sampling term rather than the plan's 40 fF.
+
+## Floating trim plates below ground
+
+With a trim group off, its top plate floated and followed the bottom plate's swing. The loop bench at tt (code 3, group 2 off) read -0.34 V on that plate, which forward-biases its switch's drain junction. Each group's plate is now held at VCM by a small NMOS switch driven by the inverted trim bit, and the loop bench reads 0.243 V at tt and 0.257 V at slow as the lowest trim plate voltage.
+
+## Phi2 settling read through the switches' injection
+
+The first phi2 settling figure read 5.27 mV at tt for both values of BIT (loop bench), above the 3 mV row. The plates had settled to within 0.1 mV long before. The figure was taken as phi2 fell through 90% of the supply, when the falling select lines already inject charge into the bottom plates through the switches' overlap. The plates are now read 100 ps, one clock edge, before that instant, which gives 0.05 mV at tt and 0.74 mV at slow. The charge that the switches inject as they open is common to every cycle and costs only offset.
+
+## Phi2 too short with the drawn loads
+
+With the drawn front end's wiring added to the clocks bench (31 fF on PHI1, 26 fF on PHI2 and 18 fF on each select line, from the extraction) phi2 read 1.486 ns at slow against the 1.5 ns row. The two stages that delay phi1's fall after CLK falls were weak on purpose to hold phi2 near 1.7 ns. They are now twice as strong, so phi2 starts earlier, and the clocks bench reads 1.564 ns at slow and 1.786 ns at fast with gaps of 378 and 162 ps.
+
+## C1 unit with the drawn wiring
+
+The drawn C1 unit carries about 0.4 fF between its plates from its own straps, so a 2.8 um unit read 12.6 fF and C1 201.8 fF at tt at code 3 on the extracted layout (rsc_lpf sign-off), near the 5% limit. The unit is now 2.75 um (11.8 fF in the schematic), and the extracted C1 reads 195.0 fF at tt at code 3, with steps within 1.3 fF of 12.2 fF at every corner.
+
+## C1 trim buses coupled to the top plate
+
+The first drawn C1 array ran the top-plate and trim-group buses in Metal5 lines 0.26 um apart, which put 22 fF between TOPP and one trim group's plate and read a 6.78 fF step error at tt (c1_codes bench on the extraction). The top plate now runs on a TopMetal1 spine below the array, the trim groups leave upwards on Metal5 lines 3 um apart, and each unit has its own Metal5 island. The step error then read 0.84 fF.
