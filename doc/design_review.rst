@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
 Review of the first circuits
 ----------------------------
 
-The first landed blocks were read as netlists and waveforms, with the quantizer, clock generator and loop rerun. The table gives each finding's state after the blocks were completed.
+The first landed blocks were read as netlists and waveforms, with the quantizer, clock generator and loop rerun. The table gives each finding's state now, with the row that holds it. Every row named here is a row of ``signoff/modulator.toml`` and runs at tt, slow and fast unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -100,35 +100,100 @@ The first landed blocks were read as netlists and waveforms, with the quantizer,
    * - pmos-finger
      - Loop at tt with a DC input of +0.25 of full scale. The VREFP switch, one 40 µm PMOS finger, conducts a fifteenth of its current in ngspice, so the ones density read 0.670 against 0.625.
      - blocker
-     - Every MOS device is drawn with fingers of 10 µm or less. The loop bench then reads 0.625.
-     - loop bench (``density_positive``) at every corner; a project row and a φ2 settling figure are still to come (``signoff/pending``)
+     - Every MOS device is drawn with fingers of 10 µm or less.
+     - rows ``density_quarter_scale`` (0.605 to 0.645), ``phi2_settling_one`` and ``phi2_settling_zero`` (3 mV) on the loop bench; ``tests/test_fingers.py`` reads every device of the circuits
    * - quantizer-slow
      - Quantizer bench at slow, BIT falling: 1.71 ns against 0.8 ns, because the tail collapses and the outputs climb through three series PMOS at 1.08 V and -40 °C.
      - blocker
-     - Wider input pair and tail, regenerative NMOS at L = 0.25 µm, minimum reset devices, and a direct NMOS pull-down into the SR latch. The bench reads 0.795 ns at slow.
-     - decision row at every corner; the loop bench prints ``bit_margin_ns`` (1.10 ns at slow)
+     - Wider input pair and tail, regenerative NMOS at L = 0.25 µm, minimum reset devices, and a direct NMOS pull-down into the SR latch.
+     - row ``decision``; row ``bit_margin`` (at least 0.3 ns) on the loop bench
    * - noise-c1
      - Noise bench at tt. C1 read from the reference side includes the bottom plate's parasitic and reads 262 fF against 195 fF.
      - major
-     - C1 is read at the eps side, between its plates (195.1 fF at tt), and the bottom plate's parasitic is printed apart (``c1_bottom_ff``).
-     - noise bench
+     - C1 is read between its plates, and the bottom plate's parasitic is printed apart (``c1_bottom_ff``).
+     - row ``c1_nominal`` (within 5% of 195 fF, at tt)
    * - pending-glob
      - The pending list held one row for every specification row, so no row's state or figure could be read.
      - major
      - One row for each open item, with its best figure.
      - ``signoff/pending``
    * - clocks-unjudged
-     - The clocks bench prints the gaps and the φ2 width, but no row uses it, so sign-off never runs it.
+     - The clocks bench printed the gaps and the φ2 width, but no row used them, so sign-off never ran it.
      - minor
-     - Not done yet. The gap and φ2 width become project rows.
-     - listed in ``signoff/pending``
+     - The gap and the narrowest φ2 become rows, and the bench prints the CLKQ delay.
+     - rows ``clock_gap`` (80 ps) and ``phi2_width`` (1.5 ns)
    * - sndr-trim
      - Model SNDR at slow passives and 85 °C, untrimmed, 65.6 to 65.9 dB against 66 dB.
      - major
-     - Not done yet. A three-bit code scales C1 and C_I together.
-     - listed in ``signoff/pending``; model row ``sndr``
+     - TRIM0 to TRIM2 scale C1 and C_I by (13 + TRIM)/16, and every bench runs at its corner's code.
+     - rows ``rc_product`` and ``c1_trim_step``; the model's ``sndr`` row and its repeat at slow and 85 °C wait for the model (``signoff/pending``)
    * - selftest-model
      - Self-test on a model with a 10 mV integrator offset that drives eps through the whole Rin counts 2048 ± 68 and passes, while the chip counts 2048 ± 171.
      - major
-     - Not done yet. In test mode the model drives eps through the last Rin section and the short.
-     - listed in ``signoff/pending``; selftest bench
+     - Not built yet. In test mode the model drives eps through the last Rin section and the short.
+     - listed in ``signoff/pending``; selftest bench with the model
+
+Review of the RC trim
+---------------------
+
+The trim, the sampling instant, the finger rule and the test-mode rule were reviewed by hand and with a behavioural loop before they were built. No blocker was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - sampling-parasitic
+     - Slow passives at 85 °C. The top plate's own capacitance C_T is reset in φ1 and shared with eps in φ2, which adds 4kT·Rin²·C_T·fs for each side.
+     - minor
+     - The noise bench measures C_T at the corner's code (``c_top_ff``, 52 to 87 fF on the drawn front end) and adds it to C1 in the sampling term and in the equivalent load of eps. The model takes it from the same bench.
+     - row ``noise``; the model's parameters (``signoff/pending``)
+   * - tau-budget
+     - Slow transistors with rppd 10% low. The trimmed C1 reaches 0.219 pF, so 1.0 kΩ gives τ = Ts/17.8, and code 0 shrinks C_I, so a load sized to C_I/16 becomes C_I/14.3.
+     - minor
+     - The φ2 path, trim switches counted, stays at or below 0.89 kΩ, and the integrator's output load at or below C_I/18 of the nominal C_I.
+     - rows ``phi2_resistance`` and ``integrator_load`` on the noise bench; the crossings run
+   * - selftest-trim
+     - Fast passives with TRIM left at 3 when TEST rises. The offset gain is 5.9, so a part with 7.5 mV counts 1896 and fails.
+     - minor
+     - TRIM holds the calibrated code before TEST rises.
+     - datasheet and selftest bench (``signoff/pending``)
+   * - finger-rule
+     - The rule covered switches only, while the integrator's pair, the StrongARM inputs and the bias mirrors are PMOS too.
+     - minor
+     - The rule covers every MOS device.
+     - ``tests/test_fingers.py``
+   * - trim-resolution
+     - rppd +10% and MIM +7.7% give RC products of 0.963 at code 0 and 1.037 at code 1.
+     - minor
+     - The bound is ±3.7%.
+     - row ``rc_product`` (0.96 to 1.04)
+
+Cases from a second review of the plan
+--------------------------------------
+
+Two further cases were found by reading the plan. Both held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SNDR, slow passives at 85 °C
+     - The locked slow corner is cold and the hot corner has fast passives, so no row sees slow passives at 85 °C, where the untrimmed budget gives about 65.9 dB against 66 dB.
+     - major
+     - The RC trim is in the circuits, so C1, C_I and the full scale follow the passives. The model bench will repeat ``sndr_db`` at slow and 85 °C as a row of its own.
+     - rows ``rc_product`` and ``noise`` at slow and 85 °C now; the repeated SNDR row waits for the model (``signoff/pending``, ``sndr_slow_hot``)
+   * - Self-test gain in the model
+     - A model that sets the input to zero in test mode counts 2·Vos/0.6 V where the chip counts 5·Vos/0.6 V, so parts between 7.5 and 18.7 mV pass the model and fail the tester.
+     - major
+     - In test mode the model drives eps from VCM through the last Rin section and the short, with values from the front end's block simulation, and a short model run checks the shift against 5·Vos within 10%.
+     - selftest bench and its model check (``signoff/pending``)
