@@ -42,11 +42,12 @@ signoff:
 test: unit layout signoff
 
 # run the block benches once at the crossed corners, outside sign-off
-crossings:
+crossings: build/gds/rsc_lpf.gds
 	@echo "make: crossings at ss_bcs_cold, ff_wcs_hot and ss_wcs_hot"
 	@status=0; \
 	signoff sim crossings/crossings.toml quantizer clocks cmfb startup noise -j 3 --out build/crossings || status=1; \
-	echo "make: crossings table"; cat build/crossings/spec/table.md; \
+	echo "make: crossings rows"; cat build/crossings/spec/table.md || status=1; \
+	echo "make: crossings figures"; $(PYTHON) crossings/tables.py || status=1; \
 	exit $$status
 
 clean:

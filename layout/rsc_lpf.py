@@ -138,7 +138,7 @@ for index, (net, (width, hold_width, x0)) in enumerate(TRIM_SWITCH.items()):
 # place the bottom-plate switches and the local inverter
 print("rsc_lpf: bottom-plate switches")
 BX = 77.2
-transistor(side, "nmos", 5, 0.13, 1, BX, ["BOT", "VCM"], "PHI1")
+transistor(side, "nmos", 10, 0.13, 1, BX, ["BOT", "VCM"], "PHI1")
 stubs["own"] = transistor(side, "nmos", 10, 0.13, 1, BX + 2.0, ["BOT", "VREFN"], "SELP")
 tap(side, "ptap1", BX + 4.0, 116.0, "VSS")
 stubs["other_n"] = transistor(side, "nmos", 2, 0.13, 1, BX + 6.0, ["SELNB", "VSS"], "SELN")

@@ -22,10 +22,10 @@ XMnor1_pa nor1_mid clkb2 VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 $ series pair,
 XMnor1_pb n1 fb2 nor1_mid VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 $ series pair, doubled
 
 * drive PHI1
-XMp1a_n p1b n1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 $ taper stage into the driver
-XMp1a_p p1b n1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 $ taper stage into the driver
-XMp1d_n PHI1 p1b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ four 5u reset switch gates plus wiring, about 45 fF
-XMp1d_p PHI1 p1b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS for equal edges
+XMp1a_n p1b n1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ taper stage into the driver
+XMp1a_p p1b n1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ taper stage into the driver
+XMp1d_n PHI1 p1b VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ 30 um of reset switch gates plus wiring, about 80 fF
+XMp1d_p PHI1 p1b VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1 $ twice the NMOS for equal edges
 
 * gate phi2 with PHI1
 * Take PHI1 from the driven net so that phi2 waits for the switch gates themselves.

@@ -101,10 +101,12 @@ XMib2p TRIMB2 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMib2n TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * phi1 reset of both plates to VCM
-XMrtp TOPP PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u   ; 1.16 kohm series at slow, 6 time constants in phi1
-XMrbp BOTP PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u
+* The bottom plate swings 0.3 V and carries the reference switches' drains and its wiring, about 170 fF
+* drawn, so its switch is twice the top plate's. At 5 um it kept 7% of the last transfer at slow.
+XMrtp TOPP PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u   ; 1.16 kohm series at slow
+XMrbp BOTP PHI1 VCM VSS sg13_lv_nmos w=10u l=0.13u
 XMrtn TOPN PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u
-XMrbn BOTN PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u
+XMrbn BOTN PHI1 VCM VSS sg13_lv_nmos w=10u l=0.13u
 
 * phi2 transfer into eps
 * L = 0.2 um conducts better than minimum length at 0.35 V on the slow corner.
