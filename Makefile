@@ -15,7 +15,7 @@ $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # draw the core blocks from the kit's PCells
-LAYOUTS := rsc_lpf
+LAYOUTS := rsc_lpf gmc_integrator
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -42,7 +42,7 @@ signoff:
 test: unit layout signoff
 
 # run the block benches once at the crossed corners, outside sign-off
-crossings: build/gds/rsc_lpf.gds
+crossings: layout
 	@echo "make: crossings at ss_bcs_cold, ff_wcs_hot and ss_wcs_hot"
 	@status=0; \
 	signoff sim crossings/crossings.toml quantizer clocks cmfb startup noise -j 3 --out build/crossings || status=1; \

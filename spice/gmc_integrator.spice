@@ -167,8 +167,4 @@ XMtin0 tn0 TRIM0 VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMtin1 tn1 TRIM1 VSS VSS sg13_lv_nmos w=8u l=0.13u
 XMtin2 tn2 TRIM2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=2
 
-* Wire load estimates
-Cw_outp OUTP VSS 5f
-Cw_outn OUTN VSS 5f
-
 .ends gmc_integrator

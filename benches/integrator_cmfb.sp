@@ -1,0 +1,109 @@
+* gmc_integrator common-mode loop gain with a fixed load
+
+* Supply and reference
+Vdd vdd 0 {vdd}
+Vcm vcm_src 0 0.35
+Rcm vcm_src vcm 50
+
+* Input drive: Rin in parallel with the switched-capacitor branch, CP to VSS
+Vip vcm rin_p dc 0 ac 0
+Vin vcm rin_n dc 0 ac 0
+Rip rin_p epsp 10k
+Rin rin_n epsn 10k
+Cpp epsp 0 16p
+Cpn epsn 0 16p
+
+* Device under test
+.include $ROOT/benches/trim.inc
+Xdut epsp epsn outp outn vcm TRIM0 TRIM1 TRIM2 vdd 0 gmc_integrator
+
+* Quantizer input in reset as a fixed load
+* The quantizer reads 9.4 to 9.7 fF at each input over the corners (1 GHz, other input held).
+Cqp outp 0 10f
+Cqn outn 0 10f
+Cwp outp 0 10f
+Cwn outn 0 10f
+
+* Common-mode test current
+Iip 0 outp dc 0 ac 0
+Iin 0 outn dc 0 ac 0
+
+* Loop break at the sinks' gate node
+* The source is held off through 1 Tohm until the loop is opened. Forcing the node at its own
+* operating point kills the feedback without moving the bias, so Blackman's formula
+* T = Z(killed)/Z(closed) - 1 gives the loop gain with every load in place.
+Vforce force 0 dc 0
+Rforce force Xdut.nc 1e12
+
+.option method=gear reltol=1e-4
+.control
+save all
+op
+let vnc = v(Xdut.nc)
+set vnc_op = "$&vnc"
+let cm = (v(outp) + v(outn))/2
+let idd = -i(Vdd)*1e3
+echo "out_cm_v = $&cm"
+echo "idd_ma = $&idd"
+
+* Run the differential response
+alter Vip ac = 0.5
+alter Vin ac = -0.5
+ac dec 20 1 10g
+let hd = (v(outp) - v(outn))/(v(epsp) - v(epsn))
+meas ac dc_gain_db find vdb(hd) at=10
+meas ac int_gain_10mhz find vm(hd) at=10meg
+meas ac prop_gain_256mhz find vm(hd) at=256meg
+let int_fu = int_gain_10mhz*10
+echo "int_fu_mhz = $&int_fu"
+
+* Run the closed common-mode loop
+alter Vip ac = 0
+alter Vin ac = 0
+alter Iip ac = 1
+alter Iin ac = 1
+ac dec 50 1k 10g
+let zcl = (v(outp) + v(outn))/2
+
+* Open the loop and repeat
+alter Vforce dc = $vnc_op
+alter Rforce = 1e-3
+ac dec 50 1k 10g
+let zk = (v(outp) + v(outn))/2
+let tl = zk/ac2.zcl - 1
+let tmag = mag(tl)
+let tph = cph(tl)*180/pi
+let fr = real(frequency)
+
+* Find the last downward crossing of unity
+let npts = length(tmag)
+let ku = -1
+let k = 1
+while k < npts
+  if tmag[k-1] >= 1
+    if tmag[k] < 1
+      let ku = k
+    end
+  end
+  let k = k + 1
+end
+
+* Report a failing margin when the loop gain never reaches unity, since the loop then holds no common mode.
+if ku < 0
+  echo "no unity crossing of the common-mode loop gain"
+  echo "phase_margin_deg = -180"
+else
+  let a = (log(tmag[ku-1]))/(log(tmag[ku-1]) - log(tmag[ku]))
+  let fu = fr[ku-1]*exp(a*(log(fr[ku]) - log(fr[ku-1])))
+  let phu = tph[ku-1] + a*(tph[ku] - tph[ku-1])
+  let pm = 180 - abs(phu)
+  * Report a failing margin when the low-frequency loop gain has the wrong sign.
+  if real(tl[0]) < 0
+    let pm = pm - 180
+  end
+  let fu_mhz = fu/1e6
+  echo "cmfb_ugf_mhz = $&fu_mhz"
+  echo "phase_margin_deg = $&pm"
+end
+.endc
+.end
