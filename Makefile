@@ -25,6 +25,15 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	klayout -zz -rd output=$@ -r $<
 
+# extract the drawn blocks and merge their parallel fingers for simulation
+# Magic lists every finger as a device of its own, which made the loop bench over 30 minutes a corner.
+extracted: $(LAYOUTS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds signoff/%.toml
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
 # run the measurement tests
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -39,10 +48,10 @@ signoff:
 	echo "make: open items in signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: unit layout signoff
+test: unit extracted signoff
 
 # run the block benches once at the crossed corners, outside sign-off
-crossings: layout
+crossings: extracted
 	@echo "make: crossings at ss_bcs_cold, ff_wcs_hot and ss_wcs_hot"
 	@status=0; \
 	signoff sim crossings/crossings.toml quantizer clocks cmfb startup noise -j 3 --out build/crossings || status=1; \
