@@ -1,23 +1,15 @@
-"""Merge an extracted netlist's parallel MOS fingers into multi-finger devices"""
+"""Merge an extracted netlist's identical MOS fingers into one instance each"""
 
 import re
 import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-SUMMED = ("w", "ad", "as", "pd", "ps")
+NUMBER = re.compile(r"[-+]?[\d.]+(e[-+]?\d+)?[fpnum]?", re.IGNORECASE)
 
 
 class NetlistError(Exception):
     pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+\d.eE]+)([fpnum]?)", text)
-    if not match:
-        raise NetlistError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def parameters(text):
@@ -26,16 +18,23 @@ def parameters(text):
         if "=" not in field:
             raise NetlistError(f"not a parameter: {field}")
         name, value = field.split("=", 1)
+        if name.lower() in ("w", "l", "ad", "as", "pd", "ps", "ng", "m") and not NUMBER.fullmatch(value):
+            raise NetlistError(f"not a number: {field}")
         values[name.lower()] = value
     return values
 
 
 def merge(lines):
-    """Return the lines with parallel fingers of each MOS joined into one device."""
+    """Return the lines with identical fingers of each MOS as one instance with m.
+
+    Fingers join when their nets (drain and source in either order), width, length,
+    junction areas and perimeters are all equal, so the instance with m simulates
+    exactly as the fingers did. The kit scales a device's mismatch with m*w*l.
+    """
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
 
-    devices = OrderedDict()
+    groups = OrderedDict()
     kept = []
     for line in lines:
         if line.startswith("+"):
@@ -49,33 +48,24 @@ def merge(lines):
         for key in ("w", "l"):
             if key not in values:
                 raise NetlistError(f"{name} has no {key}")
-        swapped = source < drain
-        if swapped:
+        if "m" in values:
+            raise NetlistError(f"{name} already has m")
+        if source < drain:
             drain, source = source, drain
             for a, b in (("ad", "as"), ("pd", "ps")):
-                values[a], values[b] = values.get(b, "0"), values.get(a, "0")
-        key = (model.lower(), drain, gate, source, bulk, values["l"],
-               tuple(sorted((k, v) for k, v in values.items() if k not in SUMMED + ("ng",))))
-        fingers = int(values.get("ng", "1"))
-        if key not in devices:
-            devices[key] = {"name": name, "sums": dict.fromkeys(SUMMED, 0.0), "ng": 0,
-                            "other": [(k, v) for k, v in values.items() if k not in SUMMED + ("ng",)],
-                            "place": len(kept)}
+                if a in values or b in values:
+                    values[a], values[b] = values.get(b, "0"), values.get(a, "0")
+        key = (model, drain, gate, source, bulk, tuple(sorted(values.items())))
+        if key not in groups:
+            groups[key] = {"name": name, "values": values, "count": 0, "place": len(kept)}
             kept.append(None)
-        device = devices[key]
-        device["ng"] += fingers
-        for field in SUMMED:
-            device["sums"][field] += number(values.get(field, "0"))
+        groups[key]["count"] += 1
 
-    for key, device in devices.items():
+    for key, group in groups.items():
         model, drain, gate, source, bulk = key[:5]
-        sums = device["sums"]
-        fields = [f"w={sums['w'] * 1e6:.6g}u", f"ng={device['ng']}"]
-        fields += [f"{field}={sums[field] * 1e12:.6g}p" for field in ("ad", "as")]
-        fields += [f"{field}={sums[field] * 1e6:.6g}u" for field in ("pd", "ps")]
-        fields += [f"{k}={v}" for k, v in device["other"]]
-        kept[device["place"]] = f"{device['name']} {drain} {gate} {source} {bulk} {model} {' '.join(fields)}\n"
-    return kept, sum(d["ng"] for d in devices.values()), len(devices)
+        fields = " ".join(f"{k}={v}" for k, v in group["values"].items())
+        kept[group["place"]] = f"{group['name']} {drain} {gate} {source} {bulk} {model} {fields} m={group['count']}\n"
+    return kept, sum(g["count"] for g in groups.values()), len(groups)
 
 
 def main(source, target):
@@ -83,9 +73,9 @@ def main(source, target):
         lines = handle.readlines()
     merged, fingers, count = merge(lines)
     with open(target, "w") as handle:
-        handle.write(f"* {source} with parallel MOS fingers merged by layout/merge_fingers.py\n")
+        handle.write(f"* {source} with identical MOS fingers merged by layout/merge_fingers.py\n")
         handle.writelines(merged)
-    print(f"merge_fingers: {fingers} fingers into {count} devices, {target}")
+    print(f"merge_fingers: {fingers} fingers into {count} instances, {target}")
 
 
 if __name__ == "__main__":

@@ -16,15 +16,21 @@ def read_case():
         return handle.readlines()
 
 
-def test_parallel_fingers_become_one_device():
+def test_identical_fingers_become_one_instance():
     lines, fingers, count = merge(read_case())
-    devices = [line for line in lines if "sg13_lv_pmos" in line]
-    assert (fingers, count) == (4, 2)
-    merged = devices[0].split()
-    assert merged[1:5] == ["A", "B", "C", "VDD"]
-    assert "w=15u" in merged and "ng=3" in merged
-    assert "ad=3p" in merged and "as=6p" in merged
-    assert "pd=15u" in merged and "ps=18u" in merged
+    devices = [line.split() for line in lines if "sg13_lv_pmos" in line]
+    assert (fingers, count) == (4, 3)
+    merged = devices[0]
+    assert merged[0] == "X0" and merged[1:5] == ["A", "B", "C", "VDD"]
+    assert "m=2" in merged and "w=5u" in merged
+    assert "ad=1p" in merged and "as=2p" in merged and "pd=5u" in merged and "ps=6u" in merged
+
+
+def test_finger_with_other_junctions_stays_apart():
+    lines, _, _ = merge(read_case())
+    end = [line.split() for line in lines if line.startswith("X2 ")][0]
+    assert "as=3p" in end and "m=1" in end
+    assert not any(line.startswith("X1 ") for line in lines)
 
 
 def test_other_lines_are_kept_in_order():

@@ -85,3 +85,7 @@ The offset bench's first DC sweep failed to converge in one mismatch sample at t
 ## Drawn integrator
 
 The first DRC run of the integrator failed NBL.b (the cascode well's tap too near the generated buried layer), M1.b, Sal.b, V2.a, V2.b and Cnt.g (an rppd offset by its width and a via stack too near another). LVS then found bs shorted to VDD through overlapping wells, floating dummy strips, trim switches with no gate contact and a cut vbnc trunk. The first extraction put 19.4 fF of wiring on OUTP and 34.1 fF from EPSN to xp against 20.6 fF from EPSP to xn. The tracks and gate bars now alternate by row, which gives 20.6 and 20.9 fF, and OUTP carries 18.3 fF. Each was fixed in the layout script.
+
+## Loop bench too slow on the extracted integrator
+
+With the integrator simulated from Magic's extraction, the loop bench was still in its sine run after 30 minutes at every corner, and the offset bench took about 12 minutes a sample against 1 min 45 s on the schematic (sign-off run, stopped). Magic lists each of the integrator's 916 fingers as a device of its own. A first merge joined each device's fingers into one multi-finger device with summed width, junction areas and perimeters, but the kit's model evaluates such a device differently from its fingers: a junction test deck read 40.5 fF at the drain of sixteen 5 um NMOS fingers merged that way, against 55.5 fF for the sixteen fingers, and the noise bench's integrator load fell from 180.9 to 158.8 fF at fast. `make extracted` now joins only fingers that are identical in nets, size, junction areas and perimeters, as one instance with m (layout/merge_fingers.py), which reads the same figures as the fingers (cmfb bench at tt: proportional gain 3.826 both ways; integrator load 180.87 fF at fast both ways). The kit scales a device's mismatch with m·w·l, so the merged instance keeps the fingers' matching. The integrator's 916 fingers become 64 instances, and the parasitic capacitors are kept as extracted.
