@@ -18,29 +18,27 @@ You run them from the project's root with
 make crossings
 ```
 
-The target builds `build/gds/rsc_lpf.gds` if it is missing and then runs `signoff sim crossings/crossings.toml quantizer clocks cmfb startup noise -j 3 --out build/crossings`. It prints each bench's figures as signoff reports them, the rows with their status (`build/crossings/spec/table.md`), and a table of figures for each bench from `crossings/tables.py`. The target exits non-zero when a row is missed or a run fails. A whole run takes under two minutes on three cores.
+The target draws and extracts the front end and the integrator (`make extracted`) if they are missing and then runs `signoff sim crossings/crossings.toml quantizer clocks cmfb startup noise -j 3 --out build/crossings`. It prints each bench's figures as signoff reports them, the rows with their status (`build/crossings/spec/table.md`), and a table of figures for each bench from `crossings/tables.py`. The target exits non-zero when a row is missed or a run fails. A whole run took about five minutes on three cores while a sign-off run shared the machine.
 
 The noise row is judged at 85 C and the other rows on the noise bench at each crossing's own temperature. The noise bench therefore runs twice at ss_bcs_cold (at -40 C and at 85 C), and twice with the same result at the two hot crossings.
 
 ## Results
 
-The run recorded here was made with `make crossings` on 2026-12-22 at 22:23 UTC. The tree was commit 2594420 with uncommitted changes in the working tree. The Gm-C integrator (`spice/gmc_integrator.spice`) was part-way through its noise repair, with a 1280 um input pair of 256 fingers, cross-coupled neutralization capacitors and degenerated sinks. `benches/noise.sp` held the load integrator's inputs at VCM. The front end was simulated as extracted from `build/gds/rsc_lpf.gds`, and the integrator, quantizer and clock generator as schematics with estimated wire loads.
+The run recorded here was made with `make crossings` on 2026-12-23 at 00:10 UTC, on commit 4e00c63 with a clean tree. The front end and the integrator were simulated from their extracted layouts (`make extracted`, with identical fingers merged), and the quantizer and clock generator as schematics, which is why signoff marks each row "met on the schematic". The run exited 0, so every row held at every crossing.
 
 | row | limit | ss_bcs_cold | ff_wcs_hot | ss_wcs_hot | status |
 |---|---|---|---|---|---|
 | decision (ns) | at most 0.8 | 0.795 | 0.385 | 0.676 | met |
-| cmfb_phase_margin (deg) | at least 50 | 61.2 | 55.4 | 56.9 | met |
+| cmfb_phase_margin (deg) | at least 50 | 62.6 | 57.5 | 58.9 | met |
 | startup (us) | at most 5 | 0 | 0 | 0 | met |
-| noise at 85 C (uVrms) | at most 70 | 64.37 | 70.25 | 70.62 | missed at ff_wcs_hot and ss_wcs_hot |
-| clock_gap (ps) | at least 80 | 378 | 230 | 377 | met |
-| phi2_width (ns) | at least 1.5 | 1.564 | 1.717 | 1.562 | met |
-| phi2_resistance (ohm) | at most 890 | 732 (667 at 85 C) | 437 | 746 | met |
+| noise at 85 C (uVrms) | at most 70 | 63.85 | 69.20 | 69.52 | met |
+| clock_gap (ps) | at least 80 | 363 | 224 | 364 | met |
+| phi2_width (ns) | at least 1.5 | 1.593 | 1.731 | 1.588 | met |
+| phi2_resistance (ohm) | at most 890 | 738 (671 at 85 C) | 439 | 752 | met |
 | rc_product | 0.96 to 1.04 | 1.011 (1.031 at 85 C) | 0.985 | 0.985 | met |
-| integrator_load (fF) | at most 185 | 165.6 (176.8 at 85 C) | 176.1 | 168.9 | met |
+| integrator_load (fF) | at most 185 | 163.9 (173.2 at 85 C) | 172.0 | 166.6 | met |
 
-The noise row fails at both hot crossings with slow passives. The circuit noise of the front end and integrator (circuit_noise_uvrms, about 52 uV) and the sampling term (about 47 uV) add to 70.25 and 70.62 uVrms against 70, a miss of under 1%. This was measured on an integrator that was still being changed, and the row must be judged again once the noise repair is committed.
-
-The quantizer bench has no passives and no trim, so at ss_bcs_cold it repeats the locked slow corner. Its decision there is 0.795 ns, 5 ps inside the limit.
+The noise row is the tightest, at 69.5 uVrms at ss_wcs_hot, which is the locked slow corner taken to 85 C. The quantizer bench has no passives and no trim, so at ss_bcs_cold it repeats the locked slow corner, 5 ps inside its limit.
 
 The tables below give every figure that the benches printed at each crossing. The absolute edge times that the quantizer and clocks benches measure on the way (tclk, tbit, tstart, tend and t_*) are left out, and you can find them in each run's `run.log` under `build/crossings/spec`.
 
@@ -58,34 +56,34 @@ The tables below give every figure that the benches printed at each crossing. Th
 | figure | ss_bcs_cold | ff_wcs_hot | ss_wcs_hot |
 |---|---|---|---|
 | periods_found | 8 | 8 | 8 |
-| gap12_ps | 378.03 | 229.87 | 377.13 |
-| gap21_ps | 571.2 | 353.63 | 570.28 |
-| gap_ps | 378.03 | 229.87 | 377.13 |
-| phi2_width_ns | 1.5642 | 1.7169 | 1.5623 |
-| phi2_width_min_ns | 1.564 | 1.7169 | 1.5622 |
-| phi2_width_max_ns | 1.5644 | 1.717 | 1.5624 |
-| clkq_after_phi2_ps | 350.69 | 215.23 | 347.02 |
-| sel_after_phi2_ps | 122.74 | 89.21 | 127.14 |
-| clkq_after_sel_ps | 228.69 | 126.64 | 220.78 |
-| clkq_delay_ps | 858.57 | 556.62 | 862.19 |
-| clkq_high_ns | 2.2799 | 2.1551 | 2.2854 |
-| phi2_rise_ps | 159.05 | 120.48 | 176.47 |
-| phi2_fall_ps | 132.51 | 104.92 | 144.29 |
-| idd_ua | 118.3 | 124.82 | 118.47 |
-| power_uw | 127.76 | 134.81 | 127.95 |
+| gap12_ps | 362.99 | 224.46 | 364.42 |
+| gap21_ps | 559.1 | 346.25 | 556.88 |
+| gap_ps | 362.99 | 224.46 | 364.42 |
+| phi2_width_ns | 1.593 | 1.7313 | 1.5885 |
+| phi2_width_min_ns | 1.5929 | 1.7313 | 1.5884 |
+| phi2_width_max_ns | 1.5932 | 1.7314 | 1.5886 |
+| clkq_after_phi2_ps | 350.44 | 214.76 | 346.5 |
+| sel_after_phi2_ps | 122.74 | 89.25 | 127.13 |
+| clkq_after_sel_ps | 228.45 | 126.16 | 220.26 |
+| clkq_delay_ps | 858.14 | 556.19 | 861.66 |
+| clkq_high_ns | 2.2516 | 2.141 | 2.2599 |
+| phi2_rise_ps | 159.11 | 120.48 | 176.33 |
+| phi2_fall_ps | 132.5 | 104.76 | 144.31 |
+| idd_ua | 125.55 | 132.56 | 125.76 |
+| power_uw | 135.59 | 143.17 | 135.82 |
 
 ### Common-mode feedback (cmfb bench)
 
 | figure | ss_bcs_cold | ff_wcs_hot | ss_wcs_hot |
 |---|---|---|---|
-| out_cm_v | 0.35999 | 0.34758 | 0.3544 |
-| idd_ma | 0.32332 | 0.45852 | 0.39793 |
-| dc_gain_db | 51.134 | 45.75 | 46.843 |
-| int_gain_10mhz | 16.684 | 16.743 | 16.652 |
-| prop_gain_256mhz | 4.1325 | 3.2424 | 3.3943 |
-| int_fu_mhz | 166.84 | 167.43 | 166.52 |
-| cmfb_ugf_mhz | 27.421 | 23.884 | 23.09 |
-| phase_margin_deg | 61.162 | 55.415 | 56.89 |
+| out_cm_v | 0.36124 | 0.34924 | 0.3565 |
+| idd_ma | 0.32332 | 0.45852 | 0.39792 |
+| dc_gain_db | 49.398 | 44.606 | 45.357 |
+| int_gain_10mhz | 16.5 | 16.351 | 16.256 |
+| prop_gain_256mhz | 3.9408 | 3.0808 | 3.2092 |
+| int_fu_mhz | 165 | 163.51 | 162.56 |
+| cmfb_ugf_mhz | 23.608 | 21.062 | 19.789 |
+| phase_margin_deg | 62.611 | 57.45 | 58.898 |
 
 ### Start-up (startup bench)
 
@@ -99,24 +97,23 @@ The tables below give every figure that the benches printed at each crossing. Th
 | figure | ss_bcs_cold | ss_bcs_cold at 85 C | ff_wcs_hot | ff_wcs_hot at 85 C | ss_wcs_hot | ss_wcs_hot at 85 C |
 |---|---|---|---|---|---|---|
 | rin_kohm | 17.868 | 18.214 | 22.217 | 22.217 | 22.217 | 22.217 |
-| c1_ff | 221.02 | 221.13 | 173.25 | 173.25 | 173.26 | 173.26 |
-| transfer_tau_vrefn_ps | 95.738 | 108.14 | 65.423 | 65.423 | 83.244 | 83.244 |
-| transfer_tau_vrefp_ps | 161.93 | 147.58 | 75.652 | 75.652 | 129.34 | 129.34 |
-| transfer_tau_ps | 161.93 | 147.58 | 75.652 | 75.652 | 129.34 | 129.34 |
-| transfer_tau_per_ts | 0.041455 | 0.03778 | 0.019367 | 0.019367 | 0.033112 | 0.033112 |
-| c1_bottom_ff | 73.261 | 74.009 | 166.66 | 166.66 | 167.38 | 167.38 |
-| phi2_resistance_ohm | 732.23 | 667.1 | 436.64 | 436.64 | 746.37 | 746.37 |
-| rc_product | 1.011 | 1.0311 | 0.98538 | 0.98538 | 0.98542 | 0.98542 |
-| c_top_ff | 84.325 | 84.201 | 52.314 | 52.314 | 51.86 | 51.86 |
-| integrator_load_ff | 165.58 | 176.81 | 176.12 | 176.12 | 168.89 | 168.89 |
-| circuit_noise_uvrms | 36.697 | 45.742 | 51.773 | 51.773 | 52.314 | 52.314 |
-| sampling_noise_uvrms | 35.852 | 45.294 | 47.487 | 47.487 | 47.441 | 47.441 |
-| input_uvrms | 51.303 | 64.373 | 70.254 | 70.254 | 70.621 | 70.621 |
+| c1_ff | 221.01 | 221.13 | 173.24 | 173.24 | 173.25 | 173.25 |
+| transfer_tau_vrefn_ps | 96.059 | 108.54 | 65.762 | 65.762 | 83.638 | 83.638 |
+| transfer_tau_vrefp_ps | 163.21 | 148.52 | 76.073 | 76.073 | 130.28 | 130.28 |
+| transfer_tau_ps | 163.21 | 148.52 | 76.073 | 76.073 | 130.28 | 130.28 |
+| transfer_tau_per_ts | 0.041781 | 0.038021 | 0.019475 | 0.019475 | 0.033353 | 0.033353 |
+| c1_bottom_ff | 77.606 | 78.486 | 170.92 | 170.92 | 171.86 | 171.86 |
+| phi2_resistance_ohm | 738 | 671.36 | 439.08 | 439.08 | 751.82 | 751.82 |
+| rc_product | 1.011 | 1.0311 | 0.98534 | 0.98534 | 0.98539 | 0.98539 |
+| c_top_ff | 84.174 | 84.039 | 52.133 | 52.133 | 51.678 | 51.678 |
+| integrator_load_ff | 163.87 | 173.24 | 172.04 | 172.04 | 166.56 | 166.56 |
+| circuit_noise_uvrms | 36.113 | 45.009 | 50.355 | 50.355 | 50.837 | 50.837 |
+| sampling_noise_uvrms | 35.843 | 45.282 | 47.468 | 47.468 | 47.421 | 47.421 |
+| input_uvrms | 50.881 | 63.846 | 69.201 | 69.201 | 69.521 | 69.521 |
 
 ## What was not run
 
 - The loop bench (the whole modulator), the c1_codes bench and the offset bench were not run at the crossings.
 - No mismatch samples were run at the crossings.
 - No crossing at 1.32 V was run, and no crossing with typical transistors or passives.
-- The integrator was not drawn, so its rows here are on the schematic with estimated wire loads. Only the front end is extracted.
 - The model, self-test and logic rows have no bench at any corner yet.
