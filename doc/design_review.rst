@@ -83,6 +83,11 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - The bench alternates -1 and +1 mV and measures only decisions that flip BIT from a settled opposite state.
      - quantizer bench
 
+Faults
+------
+
+The CMFB sense fault was first planted as a patch to the integrator's schematic alone. Once the integrator was drawn, sign-off simulated its extraction, so the patched schematic no longer matched the layout and the row gave no value instead of failing. That entry (``cmfb_sense_swapped``) stays in ``signoff/modulator.toml`` and is listed as a miss in ``signoff/pending``. A second CMFB fault (``cmfb_sense_open``) leaves the VCM-side sense drains off the mirror in both the schematic and the layout script, is rebuilt with ``make extracted``, and is caught at every corner (phase margin -180 degrees). The layout fault (``rsc_lpf_open_wire``) opens one resistor strap in the front end's layout script and is caught by LVS in ``signoff/rsc_lpf.toml``.
+
 Review of the first circuits
 ----------------------------
 

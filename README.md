@@ -2,7 +2,7 @@
 
 A second-order, single-bit continuous-time delta-sigma modulator for a radio's baseband receive channel on IHP SG13G2, with sg13_lv devices from 1.08 to 1.32 V and -40 to 85 C. It digitises a 2 MHz band at 256 MS/s (OSR 64), with a full scale of ±0.6 V differential set by the reference (VREFP - VREFN).
 
-Its front end is a combined RC and switched-capacitor low-pass filter (RSC-LPF). The input reaches the summing node eps through 20 kohm rppd resistors, and the 1-bit feedback reaches it through a 0.195 pF switched MIM capacitor C1, so Rin·C1 = Ts. A 16 pF capacitor CP on each side places the pole at eps at 1 MHz. Because eps only takes a small charge step each clock, no amplifier has to settle the feedback, and the feedback charge does not depend on clock jitter. A Gm-C integrator with a resistor R_E in series with its capacitor forms the second pole and compensates the loop delay, and a StrongARM latch with an SR latch quantizes.
+Its front end is a combined RC and switched-capacitor low-pass filter (RSC-LPF). The input reaches the summing node eps through 20 kohm rppd resistors, and the 1-bit feedback reaches it through a 0.195 pF switched MIM capacitor C1, so Rin·C1 = Ts. CP and the integrator's input put 16 pF on each eps, which places the pole there at 1 MHz. A three-bit code TRIM scales C1 and the integrator's capacitor C_I together by (13 + TRIM)/16, so that the chip's RC calibration can hold Rin·C1·fs within ±3.7% of 1 over the spread of rppd and MIM. Because eps only takes a small charge step each clock, no amplifier has to settle the feedback, and the feedback charge does not depend on clock jitter. A Gm-C integrator with a resistor R_E in series with its capacitor forms the second pole and compensates the loop delay, and a StrongARM latch with an SR latch quantizes.
 
 ```
             Rin 10k     5k       5k       eps
@@ -18,7 +18,12 @@ CLK ──50Ω──► clock_gen ── φ1, φ2, SELP = φ2·BIT, SELN = φ2·
 
 The negative side is the mirror image, with the references crossed.
 
-The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacitors, with estimated wire loads. The top level `modulator` only wires them.
+The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacitors. The front end (rsc_lpf) and the integrator (gmc_integrator) are drawn by KLayout scripts in `layout/` from the kit's PCells, and every bench simulates them from their extracted layouts. The quantizer and the clock generator stay schematics with estimated wire loads. The top level `modulator` only wires the four blocks.
+
+| drawn block | area | layout |
+|---|---|---|
+| rsc_lpf | 29117 um² | `doc/rsc_lpf_layout.png` |
+| gmc_integrator | 24330 um² | `doc/gmc_integrator_layout.png` |
 
 | port | direction | description |
 |---|---|---|
@@ -26,39 +31,53 @@ The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the ki
 | VREFP, VREFN, VCM | analog in | reference, 0.65, 0.05 and 0.35 V |
 | CLK | in | 256 MHz clock, 0 to VDD |
 | TEST | in | self-test mode, active high; shorts both taps of each Rin to VCM |
+| TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 3 nominal; set from the chip's RC calibration (0 with slow passives, 7 with fast) |
 | BIT | out | bitstream, 1 when the input is positive |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-22 (`signoff run signoff/modulator.toml`, as `.ci/run` calls it in a fresh clone) on the schematics with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C) and fast (ff, bcs passives, 1.32 V, 85 C). The noise row is judged at 85 C at each corner.
+Every figure below comes from one sign-off run, `signoff run signoff/modulator.toml` on commit 4e00c63 (2026-12-23), which took about 22 minutes on 8 cores. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7). The noise row is judged at 85 C at each corner.
 
-| figure | bench | tt | slow | fast | limit |
-|---|---|---|---|---|---|
-| SINAD, -6 dBFS sine at 1 MHz (dB) | loop | 56.46 | 55.55 | 54.52 | at least 40 |
-| peak residue at eps (mV) | loop | 11.05 | 10.47 | 14.79 | at most 80 |
-| power, supply and reference (mW) | loop | 0.671 | 0.436 | 0.970 | at most 1.5, judged at tt |
-| quantizer decision, 1 mV (ns) | quantizer | 0.394 | 0.795 | 0.257 | at most 0.8 |
-| CMFB phase margin (deg) | cmfb | 66.5 | 71.1 | 65.6 | at least 50 |
-| in-band input noise at 85 C (uVrms, estimate) | noise | 67.6 | 76.5 | 59.7 | at most 70 |
-| bias settling after the supply ramp (us) | startup | 0 | 0 | 0 | at most 5 |
-| ones density, DC input of +0.25 of full scale | loop | 0.625 | 0.610 | 0.650 | ideal 0.625, no row yet |
-| margin from BIT settled to φ2 rising (ns) | loop | 1.51 | 1.10 | 1.68 | no row yet |
+| figure | bench | source | tt | slow | fast | limit |
+|---|---|---|---|---|---|---|
+| SINAD, -6 dBFS sine at 1 MHz (dB) | loop | extracted core | 52.93 | 53.35 | 53.58 | at least 40 |
+| peak residue at eps (mV) | loop | extracted core | 14.35 | 14.51 | 15.57 | at most 80 |
+| power, supply and reference (mW) | loop | extracted core | 0.699 | | | at most 1.5, at tt |
+| ones density, DC input of +0.25 of full scale | loop | extracted core | 0.625 | 0.640 | 0.625 | 0.605 to 0.645 |
+| C1 plates against their references at the end of φ2, BIT = 1 / BIT = 0 (mV) | loop | extracted core | 0.052 / 0.053 | 0.813 / 0.786 | 0.049 / 0.048 | at most 3 |
+| margin from BIT settled to φ2 rising (ns) | loop | extracted core | 1.491 | 0.835 | 1.684 | at least 0.3 |
+| lowest voltage on a trim unit's plate (V) | loop | extracted core | 0.251 | 0.273 | 0.241 | at least -0.3 |
+| quantizer decision, 1 mV (ns) | quantizer | schematic | 0.394 | 0.795 | 0.257 | at most 0.8 |
+| CMFB phase margin (deg) | cmfb | extracted integrator | 60.3 | 57.9 | 64.0 | at least 50 |
+| in-band input noise at 85 C (uVrms, estimate) | noise | extracted core | 66.56 | 69.52 | 63.55 | at most 70 |
+| φ2 path resistance at the corner's code (ohm) | noise | extracted front end | 452 | 866 | 315 | at most 890 |
+| Rin·C1·fs at the corner's code | noise | extracted front end | 0.999 | 0.966 | 1.031 | 0.96 to 1.04 |
+| C1 between its plates at code 3 (fF) | noise | extracted front end | 195.06 | | | 185.25 to 204.75, at tt |
+| integrator output load (fF) | noise | extracted integrator | 165.3 | 160.1 | 180.9 | at most 185 (C_I/18) |
+| largest C1 step error over the eight codes (fF) | c1_codes | extracted front end | 0.13 | 1.14 | 1.26 | at most 2 |
+| bias settling after the supply ramp (us) | startup | extracted integrator | 0 | 0 | 0 | at most 5 |
+| non-overlap gap (ps) | clocks | schematic | 227 | 363 | 159 | at least 80 |
+| narrowest φ2 (ns) | clocks | schematic | 1.725 | 1.593 | 1.795 | at least 1.5 |
+| integrator offset, largest of 16 mismatch samples (mV) | offset | extracted integrator | 0.50 | | | at most 5, at tt |
 
-The noise figure at slow misses its limit and is listed in `signoff/pending`. It is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless Ts/C1, plus the computed sampling term 4kT·Rin²·C1·fs of each side. The SNDR, alias-rejection, agreement, self-test and logic rows wait for the model and the self-test logic.
+The quantizer's offset is printed by the offset bench for the model and judged by no row: over the same 16 samples it lies between -14.9 and 11.7 mV. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling term 4kT·Rin²·(C1 + C_T)·fs of each side, where C_T is the top plate's own capacitance read by the same bench. The SNDR, alias-rejection, agreement, self-test and logic rows wait for the model and the self-test logic, and `signoff/pending` lists them. The crossed corners are recorded in `doc/crossings.md`.
 
-The RC trim is not built yet, so full scale follows Rin·C1. A -6 dBFS sine reads 0.47 of full scale at tt, 0.41 at slow and 0.56 at fast in the loop bench of the same run.
+With the trim, a -6 dBFS sine reads 0.471 of full scale at tt, 0.493 at slow and 0.455 at fast in the loop bench of the same run.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is the list of what is not met or not built.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff extract` runs Magic and Netgen to extract the drawn blocks. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is the list of what is not met or not built.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at typical: the whole circuit converting a -6 dBFS sine, printing SINAD, residue and power |
-| `make BENCH CORNER=slow` | runs one bench (loop, quantizer, clocks, cmfb, noise, startup) at one corner |
-| `make test` | runs the measurement tests and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make BENCH CORNER=slow` | runs one bench (loop, quantizer, clocks, cmfb, noise, startup, c1_codes, offset) at one corner |
+| `make layout` | draws rsc_lpf and gmc_integrator into `build/gds/` |
+| `make extracted` | extracts both drawn blocks and merges their identical fingers into `build/merged/`, the netlists that the benches simulate |
+| `make crossings` | runs the block benches once at three crossed corners, outside sign-off (`doc/crossings.md`) |
+| `make test` | runs the unit tests, draws and extracts the core, and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The loop bench takes about 14 minutes a corner, and a whole `signoff run` about 15 minutes on 8 cores, since the corners run side by side.
+The loop bench takes about 20 minutes a corner on the extracted core, and a whole `signoff run signoff/modulator.toml` about 22 minutes on 8 cores, since the corners and the 16 offset samples run side by side.
