@@ -3,9 +3,9 @@
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := loop quantizer clocks cmfb noise startup
+BENCHES := loop quantizer clocks cmfb noise startup c1_codes offset
 
-.PHONY: all test unit signoff layout $(BENCHES) crossings clean
+.PHONY: all test unit signoff layout extracted $(BENCHES) crossings clean
 
 # convert a -6 dBFS sine at typical
 all: loop
@@ -25,7 +25,7 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	klayout -zz -rd output=$@ -r $<
 
-# extract the drawn blocks and merge their parallel fingers for simulation
+# extract the drawn blocks and merge their identical fingers for simulation
 # Magic lists every finger as a device of its own, which made the loop bench over 30 minutes a corner.
 extracted: $(LAYOUTS:%=build/merged/%.spice)
 
