@@ -37,7 +37,7 @@ The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the ki
 
 ## Results
 
-Every figure below comes from `signoff run signoff/modulator.toml` on commit 4e00c63 (2026-12-23), which took about 22 minutes on 8 cores. `.ci/run` in a fresh clone of commit 9c5de58, with an empty HOME, printed the same 70 values (SIGNOFF OPEN for the modulator, SIGNOFF PASS for rsc_lpf and gmc_integrator, exit 0, about 31 minutes); the commits between them changed only documents, the pending list and the Makefile's phony targets. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7). The noise row is judged at 85 C at each corner.
+Every figure below comes from `signoff run signoff/modulator.toml` on commit 4e00c63 (2026-12-23), which took about 22 minutes on 8 cores. `.ci/run` in a fresh clone of commit 9c5de58, with an empty HOME, printed the same 70 values (SIGNOFF OPEN for the modulator, SIGNOFF PASS for rsc_lpf and gmc_integrator, exit 0, about 31 minutes); the commits between them changed only documents, the pending list and the Makefile's list of targets. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7). The noise row is judged at 85 C at each corner.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
