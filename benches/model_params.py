@@ -73,7 +73,7 @@ RANGES = {
     "t_phi1_rise": (0, PERIOD),
     "t_phi1_fall": (0, PERIOD),
     "t_phi2_rise": (0, PERIOD),
-    "t_phi2_fall": (0, PERIOD),
+    "t_phi2_fall": (PERIOD, 2 * PERIOD),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
@@ -379,6 +379,9 @@ def measure_clocks(corner, code):
     print(f"model_params: decision for 10 mV {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling")
     result["t_decision"] = 0.5 * (rise + fall)
     check_phase_order(result, PERIOD)
+
+    # Give phi2's fall from the edge that opened its period, as the model reads it.
+    result["t_phi2_fall"] += PERIOD
     return result, {}
 
 
