@@ -140,6 +140,17 @@ def sndr_db(bits, frequency_hz, points=POINTS, fs_hz=FS_HZ, band_hz=BAND_HZ):
     return sndr(bits, frequency_hz, points, fs_hz, band_hz)["sndr_db"]
 
 
+def pooled_sndr_db(runs):
+    """SNDR from the signal and the noise plus distortion powers summed over runs of sndr()."""
+    if not runs:
+        raise MeasureError("no runs to pool")
+    signal = sum(run["signal"] for run in runs)
+    error = sum(run["noise"] + run["distortion"] for run in runs)
+    if signal <= 0 or error <= 0:
+        raise MeasureError("signal or error power is zero; SNDR is undefined")
+    return 10 * math.log10(signal / error)
+
+
 def tone_amplitude(bits, frequency_hz, points=POINTS, fs_hz=FS_HZ, band_hz=BAND_HZ):
     """Amplitude, in full scale, of the in-band image of a tone at any frequency."""
     power = power_spectrum(levels(bits, points))

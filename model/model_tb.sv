@@ -119,7 +119,8 @@ module model_tb;
       written++;
       if (written == clocks) begin
         $fclose(fd);
-        $display("model_tb: %0d bits written, pass = %0d", written, pass);
+        $display("model_tb: %0d bits written, pass = %0d, done = %0d, ones = %0d", written, pass,
+                 dut.self_test_logic.DONE, dut.self_test_logic.ONES);
         $finish;
       end
     end

@@ -3,6 +3,7 @@
 import argparse
 import hashlib
 import os
+import re
 import subprocess
 import sys
 import time
@@ -120,6 +121,19 @@ def run(
     return bits, log
 
 
+def self_test_result(log):
+    """Read the self-test logic's PASS, DONE and ONES from the testbench's last line."""
+    match = None
+    for line in log.splitlines():
+        found = re.search(r"pass = (\d+), done = (\d+), ones = (\d+)", line)
+        if found:
+            match = found
+    if match is None:
+        raise ModelError("the model run printed no self-test result")
+    passed, done, ones = (int(group) for group in match.groups())
+    return {"pass": passed, "done": done, "ones": ones}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="model parameter file")
@@ -163,8 +177,10 @@ def main():
     print(f"density = {bits.mean():.6f}")
     print(f"ones = {int(bits.sum())}")
     if arguments.mode == "test":
-        flags = [line.split("pass =")[-1].strip() for line in log.splitlines() if "pass =" in line]
-        print(f"pass = {flags[-1] if flags else 'none'}")
+        result = self_test_result(log)
+        print(f"pass = {result['pass']}")
+        print(f"done = {result['done']}")
+        print(f"logic_ones = {result['ones']}")
 
     if arguments.mode in ("sine", "alias") and bits.size >= spectrum.POINTS:
         if arguments.mode == "sine":

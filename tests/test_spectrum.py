@@ -23,6 +23,7 @@ from measure.spectrum import (  # noqa: E402
     bin_width,
     coherent_frequency,
     folded_bin,
+    pooled_sndr_db,
     read_bits,
     sample_sndr,
     sndr_db,
@@ -183,3 +184,18 @@ def test_tone_outside_band_fails():
         sndr_db(bits, coherent_frequency(1.5 * BAND_HZ))
     with pytest.raises(MeasureError):
         sndr_db(bits, FIN_HZ + 0.3 * bin_width())
+
+
+def test_pooled_sndr_weights_powers_not_decibels():
+    print("test: pooled SNDR of two runs")
+    runs = [{"signal": 1.0, "noise": 1e-6, "distortion": 0.0}, {"signal": 1.0, "noise": 3e-6, "distortion": 0.0}]
+    # 2 / 4e-6 is 57.0 dB, where the mean of 60 and 55.2 dB would read 57.6 dB
+    assert pooled_sndr_db(runs) == pytest.approx(56.99, abs=0.01)
+    runs[1]["distortion"] = 4e-6
+    assert pooled_sndr_db(runs) == pytest.approx(10 * math.log10(2 / 8e-6), abs=1e-9)
+
+
+def test_pooled_sndr_refuses_empty_input():
+    print("test: pooled SNDR of nothing")
+    with pytest.raises(MeasureError):
+        pooled_sndr_db([])

@@ -89,3 +89,15 @@ The first DRC run of the integrator failed NBL.b (the cascode well's tap too nea
 ## Loop bench too slow on the extracted integrator
 
 With the integrator simulated from Magic's extraction, the loop bench was still in its sine run after 30 minutes at every corner, and the offset bench took about 12 minutes a sample against 1 min 45 s on the schematic (sign-off run, stopped). Magic lists each of the integrator's 916 fingers as a device of its own. A first merge joined each device's fingers into one multi-finger device with summed width, junction areas and perimeters, but the kit's model evaluates such a device differently from its fingers: a junction test deck read 40.5 fF at the drain of sixteen 5 um NMOS fingers merged that way, against 55.5 fF for the sixteen fingers, and the noise bench's integrator load fell from 180.9 to 158.8 fF at fast. `make extracted` now joins only fingers that are identical in nets, size, junction areas and perimeters, as one instance with m (layout/merge_fingers.py), which reads the same figures as the fingers (cmfb bench at tt: proportional gain 3.826 both ways; integrator load 180.87 fF at fast both ways). The kit scales a device's mismatch with m·w·l, so the merged instance keeps the fingers' matching. The integrator's 916 fingers become 64 instances, and the parasitic capacitors are kept as extracted.
+
+## Self-test logic through the stock flow
+
+The first self-test logic put every register on the falling edge of CLK, and the flow's clock-inverter repair then placed one clock inverter for each of its 32 flops. A second version counted the falling-edge sample of BIT directly, which synthesis merged into the incrementer as a half-clock path with 0.147 ns of setup slack at the slow corner. The logic now samples BIT in one falling-edge flop, registers it again on the rising edge and delays the window flag to match, so every path into the adder is a whole clock. Setup slack at slow is 0.362 ns (flow bench), set by the BIT input.
+
+## Logic bench in Icarus
+
+Inside an automatic task, Icarus 13 evaluated `!$isunknown({...})` as false for known values, so every check of the first bench failed as unknown. The bench now tests the reduction XOR against 1'bx. A first version of the logic command bench also echoed each part's own summary, and signoff read the smallest of three printed `checks` values. It now prints one summary.
+
+## Model parameter extraction
+
+ngspice draws mismatch in instance order, so the quantizer deck of the model's extraction gets a different sample from the offset bench's deck with the same seed (sample 1: +9.55 mV against -6.99 mV). The integrator's offset matches (-0.0153 mV both ways). The extraction keeps its own quantizer deck, which runs in 30 s against 133 s, and the self-test bench takes both offsets from that same extraction.
