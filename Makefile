@@ -3,9 +3,9 @@
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := loop quantizer clocks cmfb noise startup c1_codes offset
+BENCHES := loop quantizer clocks cmfb noise startup c1_codes offset model agree selftest logic flow
 
-.PHONY: all test unit signoff layout extracted $(BENCHES) crossings clean
+.PHONY: all test unit signoff layout extracted $(BENCHES) crossings curves clean
 
 # convert a -6 dBFS sine at typical
 all: loop
@@ -58,6 +58,10 @@ crossings: extracted
 	echo "make: crossings rows"; cat build/crossings/spec/table.md || status=1; \
 	echo "make: crossings figures"; $(PYTHON) crossings/tables.py || status=1; \
 	exit $$status
+
+# draw the datasheet's curves from the model parameters of the last sign-off run
+curves:
+	$(PYTHON) doc/curves.py
 
 clean:
 	rm -rf build

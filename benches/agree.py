@@ -52,12 +52,12 @@ def main():
 
     # take the model's parameters from this corner's blocks
     print("agree: block simulations for the model", flush=True)
-    params = model_params.extract(os.path.join(folder, "params"))
-    code = model_params.pick_code(params)
-    print(f"code = {code}")
-
     # The transistors' transient carries no device noise, so the model runs without its own.
+    groups = [group for group in model_params.GROUPS if group != "noise"]
+    params = model_params.extract(os.path.join(folder, "params"), groups)
     params["noise_density"] = 0.0
+    code = params["code"]
+    print(f"code = {code}")
     params_file = os.path.join(folder, "params_noiseless.txt")
     model_params.write_params(params, params_file)
 

@@ -196,9 +196,9 @@ Two further cases were found by reading the plan. Both held for the plan as it s
      - The locked slow corner is cold and the hot corner has fast passives, so no row sees slow passives at 85 °C, where the untrimmed budget gives about 65.9 dB against 66 dB.
      - major
      - The RC trim is in the circuits, so C1, C_I and the full scale follow the passives. The model bench will repeat ``sndr_db`` at slow and 85 °C as a row of its own.
-     - rows ``rc_product`` and ``noise`` at slow and 85 °C now; the repeated SNDR row waits for the model (``signoff/pending``, ``sndr_slow_hot``)
+     - rows ``rc_product`` and ``noise`` at slow and 85 °C, and row ``sndr_slow_hot`` (model bench at the slow corner at 85 °C)
    * - Self-test gain in the model
      - A model that sets the input to zero in test mode counts 2·Vos/0.6 V where the chip counts 5·Vos/0.6 V, so parts between 7.5 and 18.7 mV pass the model and fail the tester.
      - major
-     - In test mode the model drives eps from VCM through the last Rin section and the short, with values from the front end's block simulation, and a short model run checks the shift against 5·Vos within 10%.
-     - selftest bench and its model check (``signoff/pending``)
+     - In test mode the model drives eps from VCM through the last Rin section and the short, with r_tap and r_short read from the front end's block simulation, and C_T from the extracted front end acts at eps as it does on the chip. A model run with 5 mV more integrator offset moves the count by 1.06 of 4096·5·Vos/(2·0.6 V) at tt (model bench).
+     - row ``self_test_gain`` (model bench, every corner, 0.9 to 1.1) and row ``self_test`` (selftest bench, 16 mismatch samples)

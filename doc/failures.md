@@ -101,3 +101,13 @@ Inside an automatic task, Icarus 13 evaluated `!$isunknown({...})` as false for 
 ## Model parameter extraction
 
 ngspice draws mismatch in instance order, so the quantizer deck of the model's extraction gets a different sample from the offset bench's deck with the same seed (sample 1: +9.55 mV against -6.99 mV). The integrator's offset matches (-0.0153 mV both ways). The extraction keeps its own quantizer deck, which runs in 30 s against 133 s, and the self-test bench takes both offsets from that same extraction.
+
+## Model SNDR at tt and fast
+
+The model bench reads 66.06 dB at tt and 65.28 dB at fast (three noise seeds of 65536 clocks, pooled), against the specification's 66 dB, with slow at 66.9 dB on one seed. Without thermal noise the model reads 68.3 dB at tt and 66.3 dB at fast, so the quantization noise floor, not the thermal noise, sets the shortfall. Three attempts are recorded.
+
+1. As built, with R_E·C_I at 1.58·Ts (tt) and 1.44·Ts (fast): 66.06 and 65.28 dB.
+2. R_E retuned on the model at the worst corner, as the plan intends: 1.1 and 1.2 times R_E read 66.14 and 66.33 dB at tt and 65.59 and 65.37 dB at fast (pooled seeds). The gain is within the scatter of the estimate, and R_E was left as drawn.
+3. The integrator's DC gain at fast, which the model ties to about 2 dB of the floor (r_o three times larger reads 68.3 dB noiseless at fast against 66.3 dB). The fast operating point shows why it is 45.0 dB: the NMOS stack has 0.35 V for the cascode's 0.165 V, the sink's 0.158 V and the 0.061 V degeneration drop, so the sinks sit in triode. Wider sinks (400 um) reached 46.4 dB at fast and 50.2 dB at tt, but their capacitance at fp, seen through the cascode, put the output load over the 185 fF row. Sink, cascode and bias sweeps on the schematic reached at most 47.4 dB at fast. A gain-boosted NMOS cascode reached 52.1 to 52.8 dB at fast on the schematic, but its boost rolls off between 0.1 and 10 MHz, the output impedance then no longer fits the model's one-pole form within 15%, and its reference leaves the sinks in triode at slow. It was not taken further.
+
+The SNDR row stays open at tt and fast with these figures. A gain-boosted or otherwise restructured integrator is the change that the model points to.
