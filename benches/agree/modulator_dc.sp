@@ -2,8 +2,6 @@ agree: whole modulator from a known state at a DC input
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/modulator.spice
-.include @ROOT@/spice/self_test.spice
-.include sg13g2_stdcell.spice
 
 .param period=3.90625n
 .param vcm=0.35 vrefp=0.65 vrefn=0.05
@@ -36,17 +34,13 @@ Vtrim0 TRIM0 0 {vdd*(code - 2*floor(code/2))}
 Vtrim1 TRIM1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim2 TRIM2 0 {vdd*floor(code/4)}
 
-X1 INP INN VREFP VREFN VCM CLK TEST TRIM0 TRIM1 TRIM2 BIT PASS VDD 0 modulator
+X1 INP INN VREFP VREFN VCM CLK TEST TRIM0 TRIM1 TRIM2 BIT VDD 0 modulator
 
 * BIT pin load: one gate and the pad wiring
 XMloadp bit_load BIT VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMloadn bit_load BIT 0 0 sg13_lv_nmos w=1u l=0.13u
 Cpin BIT 0 20f
 
-* PASS pin load, the same as BIT's
-XMpassp pass_load PASS VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMpassn pass_load PASS 0 0 sg13_lv_nmos w=1u l=0.13u
-Cpin_pass PASS 0 20f
 
 * Start where the model starts: eps and the integrator outputs at VCM, the SR latch holding BIT = 0.
 .option rshunt=1e12

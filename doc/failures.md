@@ -111,3 +111,7 @@ The model bench reads 66.06 dB at tt and 65.28 dB at fast (three noise seeds of 
 3. The integrator's DC gain at fast, which the model ties to about 2 dB of the floor (r_o three times larger reads 68.3 dB noiseless at fast against 66.3 dB). The fast operating point shows why it is 45.0 dB: the NMOS stack has 0.35 V for the cascode's 0.165 V, the sink's 0.158 V and the 0.061 V degeneration drop, so the sinks sit in triode. Wider sinks (400 um) reached 46.4 dB at fast and 50.2 dB at tt, but their capacitance at fp, seen through the cascode, put the output load over the 185 fF row. Sink, cascode and bias sweeps on the schematic reached at most 47.4 dB at fast. A gain-boosted NMOS cascode reached 52.1 to 52.8 dB at fast on the schematic, but its boost rolls off between 0.1 and 10 MHz, the output impedance then no longer fits the model's one-pole form within 15%, and its reference leaves the sinks in triode at slow. It was not taken further.
 
 The SNDR row stays open at tt and fast with these figures. A gain-boosted or otherwise restructured integrator is the change that the model points to.
+
+## Self-test logic in the transistor decks
+
+The self-test logic was synthesised onto the kit's standard cells (112 cells, 1588 transistors) and placed in the transistor-level top beside the four analog blocks, with PASS as a pin. A 100-clock copy of the loop bench then took 1341 s against 105.5 s without it (12.7 times), which would put the loop bench near four hours a corner, and the gates' clock pins added 0.165 mW with TEST low. Co-simulating the logic in Icarus through ngspice's d_cosim still doubled the run. In normal operation TEST is low and the logic is held clear, so it does nothing during the conversion runs. The transistor-level top therefore stays the analog macro, the logic is judged as RTL on the model (logic bench) and through the stock flow (flow bench), and the model's top (modulator_model) carries PASS. The gate-level netlist was not kept.
