@@ -364,7 +364,9 @@ def measure_noise(corner, code):
 def measure_clocks(corner, code):
     periods, first = 6, 3
     stop = 1e-9 + (first + periods + 1.5) * PERIOD
-    values = deck_values(corner, code, PREFIX="phases", DECISION_INPUT=10e-3, STOP=f"{stop:.6e}")
+    # The quantizer's offset reaches about 15 mV in mismatch samples, and this deck draws its own
+    # sample, so the alternating input must clear it by a wide margin for BIT to toggle.
+    values = deck_values(corner, code, PREFIX="phases", DECISION_INPUT=40e-3, STOP=f"{stop:.6e}")
     run_deck(corner, "phases", render("phases.sp", values))
     time_axis, clk, phi1, phi2, clkq, bit = read_vectors(corner.path("phases.dat"), 5)
     vdd = corner.vdd
@@ -376,7 +378,7 @@ def measure_clocks(corner, code):
         "t_phi2_fall": event_delays(time_axis, clk, phi2, vdd, False, first, periods),
     }
     rise, fall = decision_delays(time_axis, clkq, bit, vdd, first, periods)
-    print(f"model_params: decision for 10 mV {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling")
+    print(f"model_params: decision for 40 mV {rise * 1e12:.1f} ps rising, {fall * 1e12:.1f} ps falling")
     result["t_decision"] = 0.5 * (rise + fall)
     check_phase_order(result, PERIOD)
 

@@ -20,6 +20,8 @@ The negative side is the mirror image, with the references crossed.
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacitors. The front end (rsc_lpf) and the integrator (gmc_integrator) are drawn by KLayout scripts in `layout/` from the kit's PCells, and every bench simulates them from their extracted layouts. The quantizer and the clock generator stay schematics with estimated wire loads. The top level `modulator` only wires the four blocks.
 
+The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the ones of BIT with the inputs shorted to VCM and raises PASS for a count within 2048 ± 128. It is taken through the kit's stock OpenROAD flow by `flow/run.sh`, and it is not part of the transistor-level macro, since it is held clear during conversion (`doc/failures.md` gives the cost that ruled it out of the transistor decks). The real-number model (`model/modulator_model.sv`) has the modulator's ports, PASS included, and takes its parameters from block simulations at each corner (`benches/model_params.py`). The datasheet is `doc/datasheet.md`.
+
 | drawn block | area | layout |
 |---|---|---|
 | rsc_lpf | 29117 um² | `doc/rsc_lpf_layout.png` |
@@ -33,14 +35,22 @@ The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the ki
 | TEST | in | self-test mode, active high; shorts both taps of each Rin to VCM |
 | TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 3 nominal; set from the chip's RC calibration (0 with slow passives, 7 with fast) |
 | BIT | out | bitstream, 1 when the input is positive |
+| PASS | out | self-test result from the self-test logic, low until its count is complete |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/modulator.toml` on commit 4e00c63 (2026-12-23), which took about 22 minutes on 8 cores. `.ci/run` in a fresh clone of commit 9c5de58, with an empty HOME, printed the same 70 values (SIGNOFF OPEN for the modulator, SIGNOFF PASS for rsc_lpf and gmc_integrator, exit 0, about 31 minutes); the commits between them changed only documents, the pending list and the Makefile's list of targets. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7). The noise row is judged at 85 C at each corner.
+Every figure below comes from `signoff run signoff/modulator.toml` on commit 226ef38 (2026-12-23, `make signoff` in the work tree, 40 minutes on 8 cores), except the self-test counts, which come from the clean-clone CI run named under Continuous integration, after a fix to the self-test bench. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7 for the transistor benches); the model bench picks its own code from the simulated Rin·C1 as the chip's calibration would (3, 0 and 6). The noise row is judged at 85 C at each corner.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
+| SNDR, -6 dBFS, 65536 points, three noise seeds pooled (dB) | model | model, extracted core | 66.06 | 66.85 | 65.28 | at least 66 (**not met** at fast; 0.06 dB of margin at tt) |
+| same, slow passives and transistors at 85 C (dB) | model | model, extracted core | | 65.93 | | at least 66 (**not met**) |
+| alias rejection, tone at fs + 1 MHz (dB) | model | model, extracted core | 52.27 | 54.08 | 51.32 | at least 44 (stretch 47) |
+| SNDR loss at 10 ps rms clock jitter (dB) | model | model, extracted core | 0.06 | -0.40 | -0.07 | at most 1 (stretch) |
+| self-test count move for 5 mV of offset, against 4096·5·Vos/1.2 V | model | model, extracted core | 1.055 | 1.066 | 1.078 | 0.9 to 1.1 |
+| ones density error, model against transistors, DC 0 / +0.25 / -0.25 of full scale | agree | model and extracted core | 0 / 0 / 0 | 0.005 / 0 / 0 | 0 / 0.005 / 0.005 | at most 0.02 |
+| self-test ones counted, 16 mismatch samples | selftest | model and logic | @selftest@ | | | 1920 to 2176 |
 | SINAD, -6 dBFS sine at 1 MHz (dB) | loop | extracted core | 52.93 | 53.35 | 53.58 | at least 40 |
 | peak residue at eps (mV) | loop | extracted core | 14.35 | 14.51 | 15.57 | at most 80 |
 | power, supply and reference (mW) | loop | extracted core | 0.699 | | | at most 1.5, at tt |
@@ -61,23 +71,31 @@ Every figure below comes from `signoff run signoff/modulator.toml` on commit 4e0
 | narrowest φ2 (ns) | clocks | schematic | 1.725 | 1.593 | 1.795 | at least 1.5 |
 | integrator offset, largest of 16 mismatch samples (mV) | offset | extracted integrator | 0.50 | | | at most 5, at tt |
 
-The quantizer's offset is printed by the offset bench for the model and judged by no row: over the same 16 samples it lies between -14.9 and 11.7 mV. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling term 4kT·Rin²·(C1 + C_T)·fs of each side, where C_T is the top plate's own capacitance read by the same bench. The SNDR, alias-rejection, agreement, self-test and logic rows wait for the model and the self-test logic, and `signoff/pending` lists them. The crossed corners are recorded in `doc/crossings.md`.
+The self-test logic's own rows run once, with no analog corner: its Icarus testbench made 78 checks with no failure (logic bench), and the stock OpenROAD flow routed it with no route or antenna violation and worst slacks of 0.362 ns setup and 0.247 ns hold at the slow corner, and 0.336 and 0.093 ns at the fast corner, with a 5% derate (flow bench).
+
+The SNDR row misses 66 dB at fast and at slow passives with 85 C, and has no margin at tt. The model without thermal noise reads 68.3 dB at tt and 66.3 dB at fast, so the quantization floor sets the shortfall, and the integrator's DC gain (45.0 dB at fast, 48.7 at tt, against the plan's 50 dB) is the largest part of it that the model shows. `doc/failures.md` records the three attempts, and `signoff/pending` lists the rows. The jitter loss lies within the scatter of the three-seed estimate, so it reads slightly negative at two corners. The quantizer's offset is printed by the offset bench for the model and judged by no row: over the same 16 samples it lies between -14.9 and 11.7 mV. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling term 4kT·Rin²·(C1 + C_T)·fs of each side, where C_T is the top plate's own capacitance read by the same bench. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
 
 With the trim, a -6 dBFS sine reads 0.471 of full scale at tt, 0.493 at slow and 0.455 at fast in the loop bench of the same run.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff extract` runs Magic and Netgen to extract the drawn blocks. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is the list of what is not met or not built.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff extract` runs Magic and Netgen to extract the drawn blocks. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is the list of what is not met or not built. The Python packages are in `requirements.txt`.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at typical: the whole circuit converting a -6 dBFS sine, printing SINAD, residue and power |
-| `make BENCH CORNER=slow` | runs one bench (loop, quantizer, clocks, cmfb, noise, startup, c1_codes, offset) at one corner |
+| `make BENCH CORNER=slow` | runs one bench (loop, quantizer, clocks, cmfb, noise, startup, c1_codes, offset, model, agree, selftest, logic, flow) at one corner |
 | `make layout` | draws rsc_lpf and gmc_integrator into `build/gds/` |
 | `make extracted` | extracts both drawn blocks and merges their identical fingers into `build/merged/`, the netlists that the benches simulate |
+| `make curves` | draws the datasheet's curves (`doc/*.png`) from the model parameters of the last sign-off run |
 | `make crossings` | runs the block benches once at three crossed corners, outside sign-off (`doc/crossings.md`) |
 | `make test` | runs the unit tests, draws and extracts the core, and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The loop bench takes about 20 minutes a corner on the extracted core, and a whole `signoff run signoff/modulator.toml` about 22 minutes on 8 cores, since the corners and the 16 offset samples run side by side.
+The loop bench takes about 20 minutes a corner on the extracted core, and a whole `signoff run signoff/modulator.toml` about 40 minutes on 8 cores, since the corners and the 16 mismatch samples of the offset and self-test benches run side by side, and the faults rerun their rows at every corner.
+
+## Continuous integration
+
+`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it. @ci@
+

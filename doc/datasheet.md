@@ -1,0 +1,104 @@
+# RSC-LPF delta-sigma modulator
+
+The modulator is a second-order, single-bit continuous-time delta-sigma modulator for the baseband receive channel of a radio on IHP SG13G2. It digitises a 2 MHz band at 256 MS/s (OSR 64) into a bitstream, with a full scale of ±0.6 V differential set by the reference (VREFP − VREFN). It runs on sg13_lv devices from 1.08 to 1.32 V and from −40 to 85 °C.
+
+Its front end is a combined RC and switched-capacitor low-pass filter (RSC-LPF). The input reaches the summing node eps through 20 kΩ rppd resistors, and the 1-bit feedback reaches it as a charge from a switched MIM capacitor C1 with Rin·C1 = Ts. About 16 pF on each eps places the filter's pole at 1 MHz, so the feedback leaves only a small step at eps each clock, the input is filtered before it is sampled, and the feedback charge does not depend on clock jitter. A Gm-C integrator with a resistor R_E in series with its capacitor C_I forms the second pole and compensates the loop delay, and a StrongARM latch with an SR latch quantizes at the rising edge of an internal clock CLKQ.
+
+```
+            Rin 10k     5k       5k       eps
+INP ──50Ω──/\/\──┬──/\/\──┬──/\/\──┬───────┬──────► gmc_integrator ──► quantizer ────┬──► BIT
+                 │        │        │       │         R_E + C_I           StrongARM   │
+             TEST: both taps      ═╧═ CP  ═╧═ C1     CMFB, bias          SR latch    │
+             shorted to VCM       VSS      │                                 ▲       │
+                                           φ1: both plates to VCM            │ CLKQ  │
+                                           φ2: to eps, bottom plate to       │       ├──► self_test ──► PASS
+                                               VREFN (BIT = 1) or VREFP      │       │    (logic)
+CLK ──50Ω──► clock_gen ── φ1, φ2, SELP = φ2·BIT, SELN = φ2·BITB, CLKQ ───────┴───────┘
+```
+
+The negative side is the mirror image, with the references crossed. The IP is delivered as an analog macro (`spice/modulator.spice`, with the front end and the integrator drawn in `layout/`), the self-test logic as synthesisable SystemVerilog (`rtl/self_test.sv`, taken through the kit's stock OpenROAD flow by `flow/run.sh`), and a real-number SystemVerilog model of both together (`model/modulator_model.sv`) for the chip's own simulations.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| INP, INN | analog in | differential input, common mode 0.35 V, ±0.6 V differential full scale |
+| VREFP, VREFN, VCM | analog in | reference, 0.65, 0.05 and 0.35 V |
+| CLK | in | 256 MHz clock, 0 to VDD |
+| TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 0 to 7, 3 nominal; C1 and C_I scale together by (13 + TRIM)/16 |
+| TEST | in | self-test mode, active high; shorts both taps of each Rin to VCM; must be low at power-up, and low clears the self-test logic |
+| BIT | out | bitstream, 1 when the input is positive; valid from 1.6 ns after the rising edge of CLK until the next rising edge |
+| PASS | out | self-test result from the self-test logic; low until its count is complete |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+BIT changes once each clock, after CLKQ, and you should sample it at the falling edge of CLK, as the self-test logic does. The self-test logic also has DONE, which rises when the count is complete, and ONES[12:0], the count itself, for a tester that reads more than PASS.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | −40 | 27 | 85 | °C |
+| clock frequency | | 256 | | MHz |
+| clock edges (10 to 90%) | | 100 | | ps |
+| input and clock source impedance | | 50 | | Ω |
+| input common mode (VCM) | | 0.35 | | V |
+| signal band | | 2 | | MHz |
+| clock jitter for at most 1 dB SNDR loss (model) | | | 10 | ps rms |
+
+## Setting TRIM
+
+Rin is an rppd resistor and C1 a MIM capacitor, and each spreads by about ±10% over the process. The chip's RC calibration measures the same resistor and capacitor types and sets TRIM to the code whose Rin·C1·fs is nearest to 1. The code scales C1 and C_I together, so it also holds gm·Ts/C_I and R_E·C_I, because the integrator's bias makes gm track 1/R. Leave TRIM static while the modulator runs.
+
+| passives | code that calibration picks (model bench) | Rin·C1·fs at that code |
+|---|---|---|
+| typical | 3 | 0.999 |
+| slow (rppd and MIM high) | 0 | 0.966 |
+| fast (rppd and MIM low) | 6 | 0.979 |
+
+At fast passives the code nearest to 1 is 6 (0.979), where the sign-off corner's own transistor benches run at code 7 (1.031). Both lie within ±3.7% of 1.
+
+## Self-test
+
+The production tester checks the modulator without a signal source. The procedure is:
+
+1. Set TRIM to the calibrated code and hold it there. The count's gain to the integrator's offset holds only at that code.
+2. Raise TEST. The front end shorts both taps of each Rin to VCM, and the self-test logic leaves reset through a two-flop synchroniser.
+3. Wait 2 + 2048 + 4096 + 2 clocks (24.0 µs at 256 MHz). The logic waits 2048 clocks for start-up and settling, then counts the ones of BIT over 4096 clocks at the falling edge of CLK, and then raises DONE.
+4. Read PASS. It is high when the count lies within 2048 ± 128 (1920 to 2176).
+5. Lower TEST to clear the logic. A new rising edge of TEST starts a fresh count.
+
+With the taps shorted, eps is driven from VCM through the last 5 kΩ section and the short, so the integrator's input offset Vos reaches the count as about 5·Vos against the full scale. A positive offset lowers the count by about 4096·5·Vos/(2·0.6 V), and the window holds an offset of up to about 7.5 mV. The model's run with 5 mV of added offset moves the count by 1.055 of that figure at tt (row self_test_gain, 0.9 to 1.1).
+
+## Performance
+
+@results@
+
+## Curves
+
+The curves come from the model with the parameters that the model bench extracted at each corner in the sign-off run named above, drawn by `make curves` (`doc/curves.py`). Each point is one noise seed, so a single point scatters by about ±0.4 dB.
+
+![SNDR against input level](sndr_vs_level.png)
+
+@curve_text@
+
+![Output spectrum at -6 dBFS](spectrum.png)
+
+![Alias rejection near fs](alias_rejection.png)
+
+Alias rejection stays flat over a tone's offset from fs, because the RC section ahead of eps and the charge transfer both filter before the sample.
+
+## Layout
+
+The front end and the integrator are drawn by KLayout scripts from the kit's parametric cells, with the input pair in common centroid and the two sides mirrored. Both pass the kit's DRC with no error and match their schematics in LVS (`signoff run signoff/rsc_lpf.toml` and `signoff/gmc_integrator.toml`).
+
+| block | size | area |
+|---|---|---|
+| rsc_lpf | 220 × 132 µm | 29117 µm² |
+| gmc_integrator | 229 × 106 µm | 24330 µm² |
+
+![rsc_lpf layout](rsc_lpf_layout.png)
+
+![gmc_integrator layout](gmc_integrator_layout.png)
+
+The quantizer and the clock generator are not drawn yet, and their figures come from schematics with estimated wire loads.
