@@ -88,7 +88,7 @@ Faults
 
 The CMFB sense fault was first planted as a patch to the integrator's schematic alone. Once the integrator was drawn, sign-off simulated its extraction, so the patched schematic no longer matched the layout and the row gave no value instead of failing. That entry (``cmfb_sense_swapped``) stays in ``signoff/modulator.toml`` and is listed as a miss in ``signoff/pending``. A second CMFB fault (``cmfb_sense_open``) leaves the VCM-side sense drains off the mirror in both the schematic and the layout script, is rebuilt with ``make extracted``, and is caught at every corner (phase margin -180 degrees). The layout fault (``rsc_lpf_open_wire``) opens one resistor strap in the front end's layout script and is caught by LVS in ``signoff/rsc_lpf.toml``.
 
-The R_E fault (``r_e_shorted``) straps each R_E in the integrator's layout script with an untagged Metal2 box and takes C_I straight to the outputs in the schematic, rebuilt with ``make extracted``. With it the model reads 38.8 dB at tt, and the CMFB phase margin falls to about 30 degrees. Its entry on the SNDR row can't count as a catch while that row fails at tt and fast without it, so it is listed in ``signoff/pending``, and a second entry on the CMFB row (``r_e_shorted_cmfb``) catches the same patch. The logic fault (``window_off_by_one``) moves the self-test window to 1921 to 2177, and the logic bench fails four of its checks.
+The R_E fault (``r_e_shorted``) straps each R_E in the integrator's layout script with an untagged Metal2 box and takes C_I straight to the outputs in the schematic, rebuilt with ``make extracted``. With it the model reads 38.8 dB at tt, and the CMFB phase margin in the integrator's own configuration falls to 29.9 to 32.3 degrees (runs by hand on a patched copy). Its entry on the SNDR row can't count as a catch while that row fails at tt and fast without it, so it is listed in ``signoff/pending``, and a second entry on the CMFB row (``r_e_shorted_cmfb``) catches the same patch. The logic fault (``window_off_by_one``) moves the self-test window to 1921 to 2177, and the logic bench fails four of its checks.
 
 Review of the first circuits
 ----------------------------

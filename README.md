@@ -40,17 +40,17 @@ The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the
 
 ## Results
 
-Every figure below comes from `signoff run signoff/modulator.toml` on commit 226ef38 (2026-12-23, `make signoff` in the work tree, 40 minutes on 8 cores), except the self-test counts, which come from the clean-clone CI run named under Continuous integration, after a fix to the self-test bench. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7 for the transistor benches); the model bench picks its own code from the simulated Rin·C1 as the chip's calibration would (3, 0 and 6). The noise row is judged at 85 C at each corner.
+Every figure below comes from the clean-clone CI run on commit 4c40d0f (2026-12-23): `.ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run` on every configuration, took 38 minutes on 8 cores and exited 0. A `make signoff` run in the work tree on commit 226ef38, before the self-test bench's decision input was widened, gave the same transistor and agreement figures; its model SNDR at tt read 66.06 dB. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7 for the transistor benches); the model bench picks its own code from the simulated Rin·C1 as the chip's calibration would (3, 0 and 6). The noise row is judged at 85 C at each corner.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 65536 points, three noise seeds pooled (dB) | model | model, extracted core | 66.06 | 66.85 | 65.28 | at least 66 (**not met** at fast; 0.06 dB of margin at tt) |
-| same, slow passives and transistors at 85 C (dB) | model | model, extracted core | | 65.93 | | at least 66 (**not met**) |
+| SNDR, -6 dBFS, 65536 points, three noise seeds pooled (dB) | model | model, extracted core | 65.94 | 66.85 | 65.28 | at least 66 (**not met** at tt and fast) |
+| same, slow passives and transistors at 85 C (dB) | model | model, extracted core | | 65.98 | | at least 66 (**not met**) |
 | alias rejection, tone at fs + 1 MHz (dB) | model | model, extracted core | 52.27 | 54.08 | 51.32 | at least 44 (stretch 47) |
-| SNDR loss at 10 ps rms clock jitter (dB) | model | model, extracted core | 0.06 | -0.40 | -0.07 | at most 1 (stretch) |
+| SNDR loss at 10 ps rms clock jitter (dB) | model | model, extracted core | 0.08 | -0.40 | -0.07 | at most 1 (stretch) |
 | self-test count move for 5 mV of offset, against 4096·5·Vos/1.2 V | model | model, extracted core | 1.055 | 1.066 | 1.078 | 0.9 to 1.1 |
 | ones density error, model against transistors, DC 0 / +0.25 / -0.25 of full scale | agree | model and extracted core | 0 / 0 / 0 | 0.005 / 0 / 0 | 0 / 0.005 / 0.005 | at most 0.02 |
-| self-test ones counted, 16 mismatch samples | selftest | model and logic | @selftest@ | | | 1920 to 2176 |
+| self-test ones counted, 16 mismatch samples | selftest | model and logic | 2041 to 2056 | | | 1920 to 2176 |
 | SINAD, -6 dBFS sine at 1 MHz (dB) | loop | extracted core | 52.93 | 53.35 | 53.58 | at least 40 |
 | peak residue at eps (mV) | loop | extracted core | 14.35 | 14.51 | 15.57 | at most 80 |
 | power, supply and reference (mW) | loop | extracted core | 0.699 | | | at most 1.5, at tt |
@@ -73,7 +73,7 @@ Every figure below comes from `signoff run signoff/modulator.toml` on commit 226
 
 The self-test logic's own rows run once, with no analog corner: its Icarus testbench made 78 checks with no failure (logic bench), and the stock OpenROAD flow routed it with no route or antenna violation and worst slacks of 0.362 ns setup and 0.247 ns hold at the slow corner, and 0.336 and 0.093 ns at the fast corner, with a 5% derate (flow bench).
 
-The SNDR row misses 66 dB at fast and at slow passives with 85 C, and has no margin at tt. The model without thermal noise reads 68.3 dB at tt and 66.3 dB at fast, so the quantization floor sets the shortfall, and the integrator's DC gain (45.0 dB at fast, 48.7 at tt, against the plan's 50 dB) is the largest part of it that the model shows. `doc/failures.md` records the three attempts, and `signoff/pending` lists the rows. The jitter loss lies within the scatter of the three-seed estimate, so it reads slightly negative at two corners. The quantizer's offset is printed by the offset bench for the model and judged by no row: over the same 16 samples it lies between -14.9 and 11.7 mV. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling term 4kT·Rin²·(C1 + C_T)·fs of each side, where C_T is the top plate's own capacitance read by the same bench. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
+The SNDR row misses 66 dB at tt, at fast and at slow passives with 85 C, by 0.02 to 0.72 dB. The model without thermal noise reads 68.3 dB at tt and 66.3 dB at fast (single runs by hand on the parameters of the commit 226ef38 run), so the quantization floor sets the shortfall, and the integrator's DC gain (45.0 dB at fast, 48.7 at tt, against the plan's 50 dB) is the largest part of it that the model shows. `doc/failures.md` records the three attempts, and `signoff/pending` lists the rows. The jitter loss lies within the scatter of the three-seed estimate, so it reads slightly negative at two corners. The quantizer's offset is printed by the offset bench for the model and judged by no row: over the same 16 samples it lies between -14.9 and 11.7 mV. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling term 4kT·Rin²·(C1 + C_T)·fs of each side, where C_T is the top plate's own capacitance read by the same bench. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
 
 With the trim, a -6 dBFS sine reads 0.471 of full scale at tt, 0.493 at slow and 0.455 at fast in the loop bench of the same run.
 
@@ -97,5 +97,5 @@ The loop bench takes about 20 minutes a corner on the extracted core, and a whol
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it. @ci@
+`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it. The run named above is the last one: it printed SIGNOFF PASS for rsc_lpf and gmc_integrator and SIGNOFF OPEN for the modulator, whose open items are the SNDR rows, the R_E fault's entry on the SNDR row and the schematic-only CMFB fault, all listed in `signoff/pending`.
 
