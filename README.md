@@ -33,7 +33,7 @@ The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the
 | VREFP, VREFN, VCM | analog in | reference, 0.65, 0.05 and 0.35 V |
 | CLK | in | 256 MHz clock, 0 to VDD |
 | TEST | in | self-test mode, active high; shorts both taps of each Rin to VCM |
-| TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 3 nominal; set from the chip's RC calibration (0 with slow passives, 7 with fast) |
+| TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 3 nominal; set from the chip's RC calibration (0 with slow passives, 6 with fast in the model bench, whose nearest code it is; the fast transistor corner runs at 7) |
 | BIT | out | bitstream, 1 when the input is positive |
 | PASS | out | self-test result from the self-test logic, low until its count is complete |
 | VDD, VSS | supply | 1.08 to 1.32 V |
