@@ -14,13 +14,18 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path, columns):
-    """Read a whitespace table of numbers, as ngspice's wrdata writes it."""
+def read_lines(path):
+    """Read a text file's lines, failing as a measurement when it can't be read."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+
+
+def read_columns(path, columns):
+    """Read a whitespace table of numbers, as ngspice's wrdata writes it."""
+    lines = read_lines(path)
 
     rows = []
     for number, line in enumerate(lines, 1):

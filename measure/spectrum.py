@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from measure.bitstream import MeasureError, ones_density
+from measure.bitstream import MeasureError, ones_density, read_lines
 
 FS_HZ = 256e6
 BAND_HZ = 2e6
@@ -16,11 +16,7 @@ HARMONICS = 9
 
 def read_bits(path):
     """Read a bitstream written one bit a line."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = read_lines(path)
 
     bits = []
     for number, line in enumerate(lines, 1):
