@@ -115,3 +115,11 @@ The SNDR row stays open at tt and fast with these figures. A gain-boosted or oth
 ## Self-test logic in the transistor decks
 
 The self-test logic was synthesised onto the kit's standard cells (112 cells, 1588 transistors) and placed in the transistor-level top beside the four analog blocks, with PASS as a pin. A 100-clock copy of the loop bench then took 1341 s against 105.5 s without it (12.7 times), which would put the loop bench near four hours a corner, and the gates' clock pins added 0.165 mW with TEST low. Co-simulating the logic in Icarus through ngspice's d_cosim still doubled the run. In normal operation TEST is low and the logic is held clear, so it does nothing during the conversion runs. The transistor-level top therefore stays the analog macro, the logic is judged as RTL on the model (logic bench) and through the stock flow (flow bench), and the model's top (modulator_model) carries PASS. The gate-level netlist was not kept.
+
+## Decision input of the model's phase deck
+
+The first sign-off run with the self-test bench (make signoff on commit 226ef38) gave no value for 6 of its 16 mismatch samples, because the phase deck of the model's extraction fed the quantizer ±10 mV while that sample's offset exceeded it, so BIT never toggled and the decision time could not be read. Centring the input on the offset from the offset deck did not help, since each deck draws its own mismatch sample. The deck now alternates ±40 mV, which clears the largest offset seen (about 15 mV), and every sample runs in the CI run on commit 4c40d0f. The shorter decision time (0.295 against 0.336 ns at tt) moved the model's SNDR at tt from 66.06 to 65.94 dB.
+
+## Phase times between the model and its extraction
+
+The extraction first gave phi2's fall from the clock edge that follows phi2 (0.31 ns), while the model reads every phase from the edge that opens its period and stopped with "clock phases out of order". The extraction now adds one period to phi2's fall, and its range check expects a value between one and two periods.
