@@ -3,7 +3,7 @@
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := loop quantizer clocks cmfb noise startup c1_codes offset model agree selftest logic flow
+BENCHES := loop loop_dc quantizer clocks cmfb noise startup c1_codes offset model agree selftest logic flow
 
 .PHONY: all test unit signoff layout extracted $(BENCHES) crossings curves clean
 

@@ -1,4 +1,4 @@
-"""Loop bench figures from the bitstream and the clock phases"""
+"""Loop bench figures from the bitstream and the clock phases; with argument dc, the loop_dc bench's density"""
 
 import os
 import sys
@@ -18,7 +18,7 @@ from measure.bitstream import (  # noqa: E402
 from measure.settling import plate_settling  # noqa: E402
 
 
-def read_params(path):
+def read_params(path, names=("fin_hz", "settle_clocks")):
     params = {}
     try:
         with open(path) as handle:
@@ -28,7 +28,7 @@ def read_params(path):
                     params[name] = float(value)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from error
-    for name in ("fin_hz", "settle_clocks"):
+    for name in names:
         if name not in params:
             raise MeasureError(f"{path}: no {name}")
     return params
@@ -72,7 +72,7 @@ def phase_figures(table, vdd):
     return min(gaps), min(margins), int(np.sum(selected > 0.1 * vdd))
 
 
-def main():
+def main_sine():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     params = read_params(os.path.join(folder, "loop.params"))
     settle = int(params["settle_clocks"])
@@ -100,15 +100,28 @@ def main():
     print(f"phi2_settle_one_mv = {error_one * 1e3:.3f}")
     print(f"phi2_settle_zero_mv = {error_zero * 1e3:.3f}")
 
+
+def main_dc():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    settle = int(read_params(os.path.join(folder, "loop.params"), ("settle_clocks",))["settle_clocks"])
     print("loop_post: reading the DC run", flush=True)
     dc = read_columns(os.path.join(folder, "loop_dc.dat"), 4)
     _, dc_bits = sample_bits(dc[:, 0], dc[:, 3], dc[:, 1])
     print(f"density_positive = {ones_density(dc_bits[settle:]):.4f}")
 
 
+def main(arguments):
+    if arguments == []:
+        main_sine()
+    elif arguments == ["dc"]:
+        main_dc()
+    else:
+        raise MeasureError(f"unknown arguments {arguments}: give none for the sine run or 'dc' for the DC run")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasureError as error:
         print(f"loop_post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - Any input at any corner. With BIT = 1 closing the positive side's bottom plate to VREFP, the feedback pushes eps the same way as a positive input and the loop locks with BIT stuck.
      - blocker
      - BIT = 1 connects the positive side's C1 to VREFN and the negative side's to VREFP.
-     - loop bench (``sinad_db``, and ``density_positive`` for a DC input of +0.25 of full scale, which must lie above 0.5); agreement rows once the model exists
+     - loop bench (``sinad_db``) and loop_dc bench (``density_positive`` for a DC input of +0.25 of full scale, which must lie above 0.5); agreement rows once the model exists
    * - sndr-budget
      - Model SNDR at -6 dBFS with CP = 8 pF: 64.4 to 65.7 dB against 66 dB.
      - blocker
@@ -108,7 +108,7 @@ The first landed blocks were read as netlists and waveforms, with the quantizer,
      - Loop at tt with a DC input of +0.25 of full scale. The VREFP switch, one 40 µm PMOS finger, conducts a fifteenth of its current in ngspice, so the ones density read 0.670 against 0.625.
      - blocker
      - Every MOS device is drawn with fingers of 10 µm or less.
-     - rows ``density_quarter_scale`` (0.605 to 0.645), ``phi2_settling_one`` and ``phi2_settling_zero`` (3 mV) on the loop bench; ``tests/test_fingers.py`` reads every device of the circuits
+     - rows ``density_quarter_scale`` (0.605 to 0.645) on the loop_dc bench, ``phi2_settling_one`` and ``phi2_settling_zero`` (3 mV) on the loop bench; ``tests/test_fingers.py`` reads every device of the circuits
    * - quantizer-slow
      - Quantizer bench at slow, BIT falling: 1.71 ns against 0.8 ns, because the tail collapses and the outputs climb through three series PMOS at 1.08 V and -40 °C.
      - blocker

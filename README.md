@@ -54,7 +54,7 @@ Every figure below comes from the clean-clone CI run on commit 4c40d0f (2026-12-
 | SINAD, -6 dBFS sine at 1 MHz (dB) | loop | extracted core | 52.93 | 53.35 | 53.58 | at least 40 |
 | peak residue at eps (mV) | loop | extracted core | 14.35 | 14.51 | 15.57 | at most 80 |
 | power, supply and reference (mW) | loop | extracted core | 0.699 | | | at most 1.5, at tt |
-| ones density, DC input of +0.25 of full scale | loop | extracted core | 0.625 | 0.640 | 0.625 | 0.605 to 0.645 |
+| ones density, DC input of +0.25 of full scale | loop_dc | extracted core | 0.625 | 0.640 | 0.625 | 0.605 to 0.645 |
 | C1 plates against their references at the end of φ2, BIT = 1 / BIT = 0 (mV) | loop | extracted core | 0.052 / 0.053 | 0.813 / 0.786 | 0.049 / 0.048 | at most 3 |
 | margin from BIT settled to φ2 rising (ns) | loop | extracted core | 1.491 | 0.835 | 1.684 | at least 0.3 |
 | lowest voltage on a trim unit's plate (V) | loop | extracted core | 0.251 | 0.273 | 0.241 | at least -0.3 |
@@ -86,14 +86,14 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at typical: the whole circuit converting a -6 dBFS sine, printing SINAD, residue and power |
-| `make BENCH CORNER=slow` | runs one bench (loop, quantizer, clocks, cmfb, noise, startup, c1_codes, offset, model, agree, selftest, logic, flow) at one corner |
+| `make BENCH CORNER=slow` | runs one bench (loop, loop_dc, quantizer, clocks, cmfb, noise, startup, c1_codes, offset, model, agree, selftest, logic, flow) at one corner |
 | `make layout` | draws rsc_lpf and gmc_integrator into `build/gds/` |
 | `make extracted` | extracts both drawn blocks and merges their identical fingers into `build/merged/`, the netlists that the benches simulate |
 | `make curves` | draws the datasheet's curves (`doc/*.png`) from the model parameters of the last sign-off run |
 | `make crossings` | runs the block benches once at three crossed corners, outside sign-off (`doc/crossings.md`) |
 | `make test` | runs the unit tests, draws and extracts the core, and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The loop bench takes about 20 minutes a corner on the extracted core, and a whole `signoff run signoff/modulator.toml` about 40 minutes on 8 cores, since the corners and the 16 mismatch samples of the offset and self-test benches run side by side, and the faults rerun their rows at every corner.
+The loop bench takes about 12 minutes a corner on the extracted core and the loop_dc bench about 4, and a whole `signoff run signoff/modulator.toml` about 40 minutes on 8 cores, since the corners and the 16 mismatch samples of the offset and self-test benches run side by side, and the faults rerun their rows at every corner.
 
 ## Continuous integration
 

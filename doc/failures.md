@@ -90,6 +90,10 @@ The first DRC run of the integrator failed NBL.b (the cascode well's tap too nea
 
 With the integrator simulated from Magic's extraction, the loop bench was still in its sine run after 30 minutes at every corner, and the offset bench took about 12 minutes a sample against 1 min 45 s on the schematic (sign-off run, stopped). Magic lists each of the integrator's 916 fingers as a device of its own. A first merge joined each device's fingers into one multi-finger device with summed width, junction areas and perimeters, but the kit's model evaluates such a device differently from its fingers: a junction test deck read 40.5 fF at the drain of sixteen 5 um NMOS fingers merged that way, against 55.5 fF for the sixteen fingers, and the noise bench's integrator load fell from 180.9 to 158.8 fF at fast. `make extracted` now joins only fingers that are identical in nets, size, junction areas and perimeters, as one instance with m (layout/merge_fingers.py), which reads the same figures as the fingers (cmfb bench at tt: proportional gain 3.826 both ways; integrator load 180.87 fF at fast both ways). The kit scales a device's mismatch with m·w·l, so the merged instance keeps the fingers' matching. The integrator's 916 fingers become 64 instances, and the parasitic capacitors are kept as extracted.
 
+## Loop bench at the run time-out
+
+The clean-clone CI run on commit 31ff738 exited with an error after 2516 s. In the same run here the loop bench, with its sine and its DC input in one deck, took 1697 to 1775 s a corner against the 30-minute limit of a run, because it ran beside seven other workers (alone it took about 20 minutes). The DC input now has its own bench (loop_dc), and the loop harness runs at reltol = 3e-4. Against 1e-4, 3e-4 gave the same bits over the first 160 clocks at tt and fast and the first 137 at slow, and the same residue and power at tt and fast. After the bits part, the two runs are two trajectories of the loop, and their figures scatter as such (slow, 800-clock sine: SINAD 53.35 dB at 1e-4 and 51.24 dB at 3e-4, with about 16 independent in-band samples behind each fit). The sine run at slow took 1005 s at 1e-4 and 710 s at 3e-4 beside four other simulations. 1e-3 moved the bits after 62 clocks and the residue from 12.6 to 15.6 mV at tt, and was not taken.
+
 ## Self-test logic through the stock flow
 
 The first self-test logic put every register on the falling edge of CLK, and the flow's clock-inverter repair then placed one clock inverter for each of its 32 flops. A second version counted the falling-edge sample of BIT directly, which synthesis merged into the incrementer as a half-clock path with 0.147 ns of setup slack at the slow corner. The logic now samples BIT in one falling-edge flop, registers it again on the rising edge and delays the window flag to match, so every path into the adder is a whole clock. Setup slack at slow is 0.362 ns (flow bench), set by the BIT input.
