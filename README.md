@@ -40,7 +40,7 @@ The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit 4c40d0f (2026-12-23): `.ci/run` in a fresh clone with an empty HOME, which runs `make test` and so `signoff run` on every configuration, took 38 minutes on 8 cores and exited 0. A `make signoff` run in the work tree on commit 226ef38, before the self-test bench's decision input was widened, gave the same transistor and agreement figures; its model SNDR at tt read 66.06 dB. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7 for the transistor benches); the model bench picks its own code from the simulated Rin·C1 as the chip's calibration would (3, 0 and 6). The noise row is judged at 85 C at each corner.
+Every figure below comes from the clean-clone CI run on commit 81afce7 (2026-12-23): `.ci/run` in a fresh clone with an empty HOME and nothing beside it, which runs `make test` and so `signoff run` on every configuration, took 38 minutes on 8 cores and exited 0. A `make signoff` run in the work tree on commit 226ef38, before the self-test bench's decision input was widened, gave the same transistor and agreement figures; its model SNDR at tt read 66.06 dB. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7 for the transistor benches); the model bench picks its own code from the simulated Rin·C1 as the chip's calibration would (3, 0 and 6). The noise row is judged at 85 C at each corner.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
@@ -51,13 +51,13 @@ Every figure below comes from the clean-clone CI run on commit 4c40d0f (2026-12-
 | self-test count move for 5 mV of offset, against 4096·5·Vos/1.2 V | model | model, extracted core | 1.055 | 1.066 | 1.078 | 0.9 to 1.1 |
 | ones density error, model against transistors, DC 0 / +0.25 / -0.25 of full scale | agree | model and extracted core | 0 / 0 / 0 | 0.005 / 0 / 0 | 0 / 0.005 / 0.005 | at most 0.02 |
 | self-test ones counted, 16 mismatch samples | selftest | model and logic | 2041 to 2056 | | | 1920 to 2176 |
-| SINAD, -6 dBFS sine at 1 MHz (dB) | loop | extracted core | 52.93 | 53.35 | 53.58 | at least 40 |
-| peak residue at eps (mV) | loop | extracted core | 14.35 | 14.51 | 15.57 | at most 80 |
+| SINAD, -6 dBFS sine at 1 MHz (dB) | loop | extracted core | 52.88 | 51.24 | 53.58 | at least 40 |
+| peak residue at eps (mV) | loop | extracted core | 14.35 | 12.86 | 15.57 | at most 80 |
 | power, supply and reference (mW) | loop | extracted core | 0.699 | | | at most 1.5, at tt |
-| ones density, DC input of +0.25 of full scale | loop_dc | extracted core | 0.625 | 0.640 | 0.625 | 0.605 to 0.645 |
-| C1 plates against their references at the end of φ2, BIT = 1 / BIT = 0 (mV) | loop | extracted core | 0.052 / 0.053 | 0.813 / 0.786 | 0.049 / 0.048 | at most 3 |
-| margin from BIT settled to φ2 rising (ns) | loop | extracted core | 1.491 | 0.835 | 1.684 | at least 0.3 |
-| lowest voltage on a trim unit's plate (V) | loop | extracted core | 0.251 | 0.273 | 0.241 | at least -0.3 |
+| ones density, DC input of +0.25 of full scale | loop_dc | extracted core | 0.625 | 0.630 | 0.625 | 0.605 to 0.645 |
+| C1 plates against their references at the end of φ2, BIT = 1 / BIT = 0 (mV) | loop | extracted core | 0.054 / 0.053 | 0.896 / 0.835 | 0.046 / 0.045 | at most 3 |
+| margin from BIT settled to φ2 rising (ns) | loop | extracted core | 1.511 | 0.852 | 1.694 | at least 0.3 |
+| lowest voltage on a trim unit's plate (V) | loop | extracted core | 0.251 | 0.275 | 0.242 | at least -0.3 |
 | quantizer decision, 1 mV (ns) | quantizer | schematic | 0.394 | 0.795 | 0.257 | at most 0.8 |
 | CMFB phase margin (deg) | cmfb | extracted integrator | 60.3 | 57.9 | 64.0 | at least 50 |
 | in-band input noise at 85 C (uVrms, estimate) | noise | extracted core | 66.56 | 69.52 | 63.55 | at most 70 |
