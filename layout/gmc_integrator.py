@@ -8,12 +8,13 @@ SIZE = {
     "MR1": (30, 1, 6), "MR2": (240, 1, 48), "MR3": (15, 1, 3), "MR4": (15, 1, 3),
     "MR5": (15, 1, 3), "MR6": (15, 1, 3), "MS1": (0.5, 20, 1), "MS2": (5, 1, 1),
     "MS3": (1, 1, 1), "MT": (640, 1, 128), "MI": (1280, 0.3, 256), "MC": (80, 0.3, 16),
-    "MNC": (80, 0.5, 16), "MSINK": (200, 1, 40), "MBP": (5, 0.3, 1), "MBS": (5, 1, 1),
-    "MBN": (10, 1, 2), "MBD": (5, 0.5, 1), "MCT": (35, 1, 7), "MSS": (10, 0.3, 2),
-    "MCD": (20, 1, 4), "MT0": (4, 0.13, 1), "MT1": (8, 0.13, 1), "MT2": (16, 0.13, 2),
+    "MNC": (72, 0.5, 16), "MSINK": (200, 1, 40), "MBP": (5, 0.3, 1), "MBS": (5, 1, 1),
+    "MCT": (35, 1, 7), "MSS": (10, 0.3, 2), "MCD": (20, 1, 4), "MT0": (4, 0.13, 1), "MT1": (8, 0.13, 1),
+    "MT2": (16, 0.13, 2), "MF": (30, 1, 6), "MFL": (3, 8, 1), "MA": (30, 0.13, 6), "MA2": (60, 0.5, 12),
+    "MAL": (10, 8, 2), "MNB": (4, 1, 1),
 }
-RES = {"Rref": (1, 23.4), "RD": (1, 12), "Rs": (0.5, 79), "Rn": (0.5, 70), "RE": (1, 7.02)}
-CAP = {"CI": 11.74, "CN": 18}
+RES = {"Rref": (1, 21.3), "RD": (1, 12), "Rs": (0.5, 79), "RE": (1, 7.02)}
+CAP = {"CI": 11.74, "CN": 18, "CB": 44.7, "CF": 25.8}
 
 # Each large device is split into equal PCell instances.
 SPLIT = {"MI": 16, "MT": 8, "MR2": 2, "MSINK": 2}
@@ -320,26 +321,20 @@ for x, net in ((-53.0, "EPSP"), (53.0, "EPSN")):
 print("gmc_integrator: bias reference row")
 mr2_w, mr2_l, mr2_ng = split("MR2")
 MR2_W = width_of(mr2_l, mr2_ng)
-tracks = tracks_of(B1, VDD=H0, rs=H1, nk=H2, vbnc=H2)
+tracks = tracks_of(B1, VDD=H0, rs=H1, nk=H2)
 w, l, ng = SIZE["MR1"]
 mos("pmos", w, l, ng, -width_of(l, ng) / 2, B1, alternate("VDD", "pb", ng), "pb", tracks, B1 + G0,
           up=tuple(range(1, ng + 1, 2)))
 for x0 in (-4.29 - 0.8 - MR2_W, 4.29 + 0.8):
     mos("pmos", mr2_w, mr2_l, mr2_ng, x0, B1, alternate("rs", "nk", mr2_ng), "pb", tracks, B1 + G0)
-w, l, ng = SIZE["MBN"]
-mos("pmos", w, l, ng, 39.31, B1, alternate("VDD", "vbnc", ng), "pb", tracks, B1 + G0)
-hwire("m2", "VDD", B1 + H0, -38.5, 42.4, TRACK)
+hwire("m2", "VDD", B1 + H0, -38.5, 38.5, TRACK)
 hwire("m2", "rs", B1 + H1, -38.5, 38.5, TRACK)
 hwire("m2", "nk", B1 + H2, -38.5, 38.5, TRACK)
-hwire("m2", "pb", B1 + G0, -38.5, 42.4, GATE_TRACK)
+hwire("m2", "pb", B1 + G0, -38.5, 38.5, GATE_TRACK)
 stack(0.0, B1 + G0, "m2", "m3", "pb")
 vwire("m3", "pb", 0.0, N1 + H0, B1 + G0, 0.4)
 stack(-5.0, B1 + H2, "m2", "m3", "nk")
 vwire("m3", "nk", -5.0, N1 + G1, B1 + H2, 0.4)
-stack(42.5, B1 + H2, "m2", "m3", "vbnc")
-hwire("m2", "vbnc", B1 + H2, 40.6, 42.7, 0.4)
-vwire("m3", "vbnc", 42.5, N1 + G0, B1 + H2, 0.4)
-stack(42.5, N1 + G0, "m2", "m3", "vbnc")
 for x in (-30.0, 30.0):
     stack(x, B1 + H0, "m2", "m3", "VDD")
     vwire("m3", "VDD", x, T1 + 2.8, B1 + H0, 0.4)
@@ -378,9 +373,9 @@ vwire("m3", "vs", 35.94, T1 + H2, RS_Y, 0.4)
 # ---------------------------------------------------------------- one side
 SIDE_NETS = {
     -1: {"x": "xp", "out": "OUTP", "f": "fp", "s": "sp", "c": "ca", "m": "mp", "eps": "EPSP",
-         "t0": "tp0", "t1": "tp1", "t2": "tp2"},
+         "t0": "tp0", "t1": "tp1", "t2": "tp2", "vb": "vbncp", "ls": "lsp", "xa": "xap"},
     1: {"x": "xn", "out": "OUTN", "f": "fn", "s": "sn", "c": "cb", "m": "mn", "eps": "EPSN",
-        "t0": "tn0", "t1": "tn1", "t2": "tn2"},
+        "t0": "tn0", "t1": "tn1", "t2": "tn2", "vb": "vbncn", "ls": "lsn", "xa": "xan"},
 }
 # Both cascodes keep their inner ends, so a width change leaves the output wiring in place.
 MC_RIGHT, MNC_RIGHT = -38.82, -37.22
@@ -414,7 +409,7 @@ def draw_side(sign):
 
     # NMOS cascode under it, and the output between them
     w, l, ng = SIZE["MNC"]
-    mirror_mos(sign, "nmos", w, l, ng, MNC_RIGHT - width_of(l, ng), N1, alternate(n["f"], n["out"], ng), "vbnc",
+    mirror_mos(sign, "nmos", w, l, ng, MNC_RIGHT - width_of(l, ng), N1, alternate(n["f"], n["out"], ng), n["vb"],
                tracks_of(N1, **{n["out"]: H0, n["f"]: H2}), N1 + G0, track_width=0.5)
     vwire("m3", n["out"], X(OUT_X), N1 + H0, C + G0, 0.3)
     stack(X(OUT_X), C + H2, "m2", "m3", n["out"])
@@ -610,7 +605,7 @@ for bit in range(3):
 
 # ---------------------------------------------------------------- centre of the NMOS row
 print("gmc_integrator: NMOS bias")
-n1 = tracks_of(N1, VSS=H0, pb=H0, nb=H1, vbpc=H1, nm=H2, bn=H2, su=H2)
+n1 = tracks_of(N1, VSS=H0, pb=H0, nb=H1, vbpc=H1, nm=H2, su=H2)
 w, l, ng = SIZE["MR5"]
 mos("nmos", w, l, ng, -2.22, N1, ["nm", "pb", "nm", "pb"], "nk", n1, N1 + G1)
 mos("nmos", w, l, ng, -7.46, N1, ["nb", "nk", "nb", "nk"], "nk", n1, N1 + G1, up=(1, 3))
@@ -623,9 +618,6 @@ mos("nmos", w, l, ng, -22.9, N1, ["su", "VSS"], "nb", n1, N1 + G1)
 w, l, ng = SIZE["MS3"]
 mos("nmos", w, l, ng, 3.02, N1, ["pb", "VSS"], "su", tracks_of(N1, pb=H0, VSS=H2), N1 + G1,
           contacts=[5.05], bar_extra=(0, 0.9))
-w, l, ng = SIZE["MBD"]
-mos("nmos", w, l, ng, 8.0, N1, ["bn", "vbnc"], "vbnc", n1, N1 + G0, up=(1,))
-hwire("m2", "vbnc", N1 + G0, -51.0, 51.0, GATE_TRACK)
 hwire("m2", "nb", N1 + H1, -12.55, -3.17, TRACK)
 hwire("m2", "nm", N1 + H2, -17.0, 1.5, TRACK)
 hwire("m2", "VSS", N1 + H0, -22.9, -9.0, TRACK)
@@ -646,7 +638,7 @@ stack(-10.19, N1 + G1, "m3", "m4", "su")
 vwire("m3", "su", -10.19, N1 + G1, C + H1, 0.4)
 stack(5.05, N1 + G1, "m2", "m4", "su")
 
-# cascode bias down to MBS, VSS of the NMOS sources, bn down to Rn
+# cascode bias down to MBS, VSS of the NMOS sources
 stack(-18.9, N1 + H1, "m2", "m3", "vbpc")
 vwire("m3", "vbpc", -18.9, N1 + H1, C + G1, 0.4)
 stack(-18.9, C + G1, "m3", "m4", "vbpc")
@@ -656,12 +648,9 @@ stack(-12.0, S1 + 2.8, "m2", "m3", "VSS")
 stack(4.55, N1 + H2, "m2", "m3", "VSS")
 vwire("m3", "VSS", 4.55, S1 + 2.8, N1 + H2, 0.4)
 stack(4.55, S1 + 2.8, "m2", "m3", "VSS")
-stack(8.15, N1 + H2, "m2", "m3", "bn")
-RN_Y = RES_TOP - 12.0 - 2.5
-vwire("m3", "bn", 8.15, RN_Y, N1 + H2, 0.4)
 
-# ---------------------------------------------------------------- ground strip, sink mirror, Rn
-print("gmc_integrator: ground strip, sink mirror and Rn")
+# ---------------------------------------------------------------- ground strip, sink mirror
+print("gmc_integrator: ground strip and sink mirror")
 ptap(-61.5, S1 + 2.3, 123.0, "VSS")
 hwire("m2", "VSS", S1 + 2.8, -61.2, 61.2, 0.3)
 for x in range(-60, 61, 4):
@@ -682,13 +671,135 @@ stack(-3.3, rdd_low[1], "m1", "m2", "VSS")
 stack(3.3, rdd_low[1], "m1", "m2", "VSS")
 hwire("m2", "VSS", rdd_low[1], -25.5, 25.5, 0.4)
 
-w, length = RES["Rn"]
-(rn_vss, rn_bn) = resistor_h(8.15 - 0.28 - length, RN_Y, w, length, "VSS", "bn")
-stack(rn_bn[0], RN_Y, "m1", "m3", "bn")
-stack(rn_vss[0], RN_Y, "m1", "m3", "VSS")
-vwire("m3", "VSS", rn_vss[0], RN_Y, rdd_low[1], 0.4)
-stack(rn_vss[0], rdd_low[1], "m2", "m3", "VSS")
-hwire("m2", "VSS", rdd_low[1], rn_vss[0], -25.5, 0.4)
+# ---------------------------------------------------------------- boost amplifiers
+# NMOS row and PMOS row under the source resistors, capacitors below them
+BN, BP = 0.0, -9.0
+PTAP_Y, NTAP_Y = -6.8, -15.8
+CAP_TOP = -18.5
+
+
+def draw_boost(sign):
+    n = SIDE_NETS[sign]
+
+    def X(x):
+        return x if sign < 0 else -x
+
+    def hw(name, net, y, x1, x2, width):
+        hwire(name, net, y, X(x1), X(x2), width)
+
+    print("gmc_integrator: side %s boost amplifier" % n["out"])
+    ls, xa, vb = n["ls"], n["xa"], n["vb"]
+
+    # level shift, amplifier and its stacked device on one gate track
+    w, l, ng = SIZE["MF"]
+    mirror_mos(sign, "nmos", w, l, ng, -38.0, BN, alternate(n["f"], ls, ng), ls,
+               tracks_of(BN, **{ls: H0, n["f"]: H2}), BN + G0, up=(1, 3, 5))
+    # Contact the short-channel bar away from its ends, where a contact would overhang the poly.
+    w, l, ng = SIZE["MA"]
+    centers = [-28.62 + 0.34 + l / 2 + k * pitch(l) for k in (1, 4)]
+    mirror_mos(sign, "nmos", w, l, ng, -28.62, BN, alternate("VSS", xa, ng), ls,
+               tracks_of(BN, VSS=H2, **{xa: H1}), BN + G0, contacts=centers)
+    w, l, ng = SIZE["MA2"]
+    mirror_mos(sign, "nmos", w, l, ng, -24.46, BN, alternate(xa, vb, ng), ls,
+               tracks_of(BN, **{xa: H1, vb: H0}), BN + G0)
+    hw("m2", ls, BN + G0, -37.9, -13.8, GATE_TRACK)
+    hw("m2", xa, BN + H1, -28.21, -13.5, TRACK)
+
+    # sink drain from the sinks, ground up to the resistor strip
+    stack(X(-30.4), BN + H2, "m2", "m3", n["f"])
+    vwire("m3", n["f"], X(-30.4), BN + H2, S2 + H0, 0.4)
+    stack(X(-25.3), BN + H2, "m2", "m3", "VSS")
+    vwire("m3", "VSS", X(-25.3), BN + H2, RES_TOP - RES["RD"][1] - 0.28, 0.4)
+
+    # load and level-shift current source in the PMOS row
+    w, l, ng = SIZE["MAL"]
+    mirror_mos(sign, "pmos", w, l, ng, -50.5, BP, alternate("VDD", vb, ng), "VSS",
+               tracks_of(BP, VDD=H0, **{vb: H2}), BP + G1)
+    hw("m2", vb, BP + H2, -48.2, -41.7, TRACK)
+    w, l, ng = SIZE["MFL"]
+    mirror_mos(sign, "pmos", w, l, ng, -32.3, BP, ["VDD", ls], "VSS", tracks_of(BP, VDD=H0, **{ls: H1}), BP + G1)
+    hw("m2", "VSS", BP + G1, -38.0, -27.7, GATE_TRACK)
+    hw("m2", "VDD", BP + H0, -50.6, -32.4, TRACK)
+    stack(X(-40.0), BP + H0, "m2", "m3", "VDD")
+    vwire("m3", "VDD", X(-40.0), NTAP_Y + 0.5, BP + H0, 0.4)
+    stack(X(-40.0), NTAP_Y + 0.5, "m2", "m3", "VDD")
+
+    # shifted node down to the current source, its gate to ground
+    stack(X(-23.77), BN + G0, "m2", "m3", ls)
+    vwire("m3", ls, X(-23.77), BP + H1, BN + G0, 0.4)
+    stack(X(-23.77), BP + H1, "m2", "m3", ls)
+    stack(X(-27.96), BP + G1, "m2", "m3", "VSS")
+    vwire("m3", "VSS", X(-27.96), BP + G1, BN + H2, 0.4)
+    stack(X(-27.96), BN + H2, "m2", "m3", "VSS")
+    stack(X(-27.96), PTAP_Y + 0.5, "m2", "m3", "VSS")
+
+    # cascode gate: down from the cascode row to the load, across to the amplifier, on to the capacitor
+    stack(X(-48.0), N1 + G0, "m2", "m3", vb)
+    vwire("m3", vb, X(-48.0), BP + H2, N1 + G0, 0.4)
+    stack(X(-48.0), BP + H2, "m2", "m3", vb)
+    stack(X(-48.0), BN + G1, "m2", "m3", vb)
+    hw("m2", vb, BN + G1, -48.2, -14.4, GATE_TRACK)
+    stack(X(-14.63), BN + G1, "m2", "m3", vb)
+    stack(X(-14.63), BN + H0, "m2", "m3", vb)
+    if sign < 0:
+        vwire("m3", vb, -14.63, -16.6, BN + G1, 0.4)
+        stack(-14.63, -16.6, "m3", "m5", vb)
+        topvia(-14.63, -16.6, vb)
+        box("tm1", -15.45, -18.9, -13.81, -16.6, vb)
+    else:
+        vwire("m3", vb, 14.63, -19.0, BN + G1, 0.4)
+        stack(14.63, -19.0, "m3", "m5", vb)
+
+    # common-mode lead capacitor: top plate on the sense source, bottom on nc
+    size = CAP["CF"]
+    cf_x = -50.6
+    pcell("cmim", {"w": "%gu" % size, "l": "%gu" % size}, X(cf_x) - (0 if sign < 0 else size), CAP_TOP - size)
+    box("m5", X(cf_x - 0.6), CAP_TOP - size - 0.6, X(cf_x + size + 0.6), CAP_TOP + 0.6, "nc")
+    box("tm1", X(cf_x + 0.2), CAP_TOP - size + 0.2, X(cf_x + size - 0.2), CAP_TOP - 0.2, n["c"])
+    stack(X(-34.43), C + H1, "m2", "m3", n["c"])
+    vwire("m3", n["c"], X(-34.43), -16.6, C + H1, 0.4)
+    stack(X(-34.43), -16.6, "m3", "m5", n["c"])
+    topvia(X(-34.43), -16.6, n["c"])
+    box("tm1", X(-35.25), -18.9, X(-33.61), -16.6, n["c"])
+    vwire("m3", "nc", X(-33.26), -19.0, S2 + G0, 0.4)
+    stack(X(-33.26), -19.0, "m3", "m5", "nc")
+
+
+for sign in (-1, 1):
+    draw_boost(sign)
+
+# shared by both sides: substrate strip, load bias, well and its tap, the gate capacitor
+ptap(-38.5, PTAP_Y, 77.0, "VSS")
+hwire("m2", "VSS", PTAP_Y + 0.5, -38.5, 38.5, 0.3)
+for x in range(-36, 37, 4):
+    stack(x, PTAP_Y + 0.5, "m1", "m2", "VSS")
+hwire("m2", "pb", BP + G0, -4.5, 2.25, GATE_TRACK)
+
+# current into nc that recentres the output common mode
+w, l, ng = SIZE["MNB"]
+mos("pmos", w, l, ng, -4.0, BP, ["VDD", "nc"], "pb", tracks_of(BP, VDD=H0, nc=H1), BP + G0)
+stack(-3.85, BP + H0, "m2", "m3", "VDD")
+vwire("m3", "VDD", -3.85, NTAP_Y + 0.5, BP + H0, 0.4)
+stack(-3.85, NTAP_Y + 0.5, "m2", "m3", "VDD")
+stack(-2.47, BP + H1, "m2", "m3", "nc")
+vwire("m3", "nc", -2.47, BP + H1, S2 + G0, 0.4)
+stack(-2.47, S2 + G0, "m2", "m3", "nc")
+stack(2.0, N1 + H0, "m2", "m3", "pb")
+vwire("m3", "pb", 2.0, BP + G0, N1 + H0, 0.4)
+stack(2.0, BP + G0, "m2", "m3", "pb")
+box("nwell", -51.3, NTAP_Y - 1.3, 51.3, BP + 0.31)
+ntap(-50.5, NTAP_Y, 101.0, "VDD")
+hwire("m2", "VDD", NTAP_Y + 0.5, -50.5, 50.5, 0.6)
+for x in range(-48, 49, 4):
+    stack(x, NTAP_Y + 0.5, "m1", "m2", "VDD")
+for x in (-16.0, 16.0):
+    stack(x, C - 3.5, "m2", "m3", "VDD")
+    vwire("m3", "VDD", x, NTAP_Y + 0.5, C - 3.5, 0.4)
+    stack(x, NTAP_Y + 0.5, "m2", "m3", "VDD")
+size = CAP["CB"]
+pcell("cmim", {"w": "%gu" % size, "l": "%gu" % size}, -size / 2, CAP_TOP - size)
+box("m5", -size / 2 - 0.6, CAP_TOP - size - 0.6, size / 2 + 0.6, CAP_TOP + 0.6, "vbncn")
+box("tm1", -size / 2 + 0.2, CAP_TOP - size + 0.2, size / 2 - 0.2, CAP_TOP - 0.2, "vbncp")
 
 # ---------------------------------------------------------------- wells
 print("gmc_integrator: wells")

@@ -13,8 +13,9 @@ XMR4 nm nb VSS VSS sg13_lv_nmos w=15u l=1u ng=3
 * Hold MR4's drain at MR3's voltage; the NMOS output conductance would otherwise set the current.
 XMR5 pb nk nm VSS sg13_lv_nmos w=15u l=1u ng=3
 XMR6 nk nk nb VSS sg13_lv_nmos w=15u l=1u ng=3
-* sets 14 uA at tt with ln(8)*n*kT/q across it
-XRref VDD rs VSS rppd w=1u l=23.4u b=0
+* Set 15.4 uA at tt with ln(8)*n*kT/q across it. The pair's gm then sits 10% above the 4 mS that
+* C_I and R_E were scaled to, which lowers the input-referred noise of the sinks and boost amplifiers.
+XRref VDD rs VSS rppd w=1u l=21.3u b=0
 
 * Start-up
 * weak pull-up of about 1 uA
@@ -25,7 +26,7 @@ XMS2 su nb VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 XMS3 pb su VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * Tail
-* 128 fingers against MR1's 6 for 300 uA
+* 128 fingers against MR1's 6 for 330 uA
 XMT vs pb VDD VDD sg13_lv_pmos w=640u l=1u ng=128
 
 * Input pair
@@ -46,10 +47,9 @@ XMCP OUTP vbpc xp xp sg13_lv_pmos w=80u l=0.3u ng=16
 XMCN OUTN vbpc xn xn sg13_lv_pmos w=80u l=0.3u ng=16
 
 * NMOS cascodes
-* L = 0.5 um keeps them out of triode at ff above the degenerated sinks.
-* At 80 um their drains hold the output load under C_I/18 at ff, at some cost in DC gain there.
-XMNCP OUTP vbnc fp VSS sg13_lv_nmos w=80u l=0.5u ng=16
-XMNCN OUTN vbnc fn VSS sg13_lv_nmos w=80u l=0.5u ng=16
+* At 72 um their drains hold the output load under C_I/18 at ff. Each gate is driven by its own boost amplifier.
+XMNCP OUTP vbncp fp VSS sg13_lv_nmos w=72u l=0.5u ng=16
+XMNCN OUTN vbncn fn VSS sg13_lv_nmos w=72u l=0.5u ng=16
 
 * Sinks
 * The source resistors (about 50 mV at tt) take over from the sinks' own channel and flicker noise,
@@ -80,23 +80,42 @@ XRDN10 sn VSS VSS rppd w=1u l=12u b=0
 * PMOS cascode bias
 * Draw this branch from the pair's source so that the pair keeps Rs*I of drain-source voltage.
 * The drop is PTAT, as is the saturation voltage it covers.
-* about 0.18 V at 4.5 uA
+* about 0.2 V at 5 uA
 XRs vs bs VSS rppd w=0.5u l=79u b=0
 * one cascode finger at half its current density, which sits the pair 20 mV nearer saturation
 XMBP vbpc vbpc bs bs sg13_lv_pmos w=5u l=0.3u ng=1
-* one third of MR3 for 4.7 uA
+* one third of MR3 for 5.1 uA
 XMBS vbpc nb VSS VSS sg13_lv_nmos w=5u l=1u ng=1
 
-* NMOS cascode bias
-* two fingers against MR1's 6 for 4.7 uA
-XMBN vbnc pb VDD VDD sg13_lv_pmos w=10u l=1u ng=2
-* one cascode finger, its source lifted to the sinks' drain voltage
-XMBD vbnc vbnc bn VSS sg13_lv_nmos w=5u l=0.5u ng=1
-* lifts the cascode gate to hold the sinks' drain near 0.15 V at tt
-XRn bn VSS VSS rppd w=0.5u l=70u b=0
+* Boost amplifiers
+* Each holds its sink's drain at the Vgs of MAP less that of MFP, 0.15 V at ff and 0.18 V at ss and 85 C.
+* That keeps the cascode saturated at ff, where the sinks sit in triode, and the boost restores the gain they lose.
+* The level shift is NMOS against NMOS, so the held voltage follows the process corner.
+* Long L gives a low threshold. The width sets the held voltage: a wider one holds the sinks further
+* from triode at ff, but lifts the drain at ss and 85 C until the cascode leaves saturation there.
+XMFP lsp lsp fp VSS sg13_lv_nmos w=30u l=1u ng=6
+XMFN lsn lsn fn VSS sg13_lv_nmos w=30u l=1u ng=6
+* Its current (10 uA at tt) flows on through the sink, so its noise reaches the output directly.
+* A long device with its gate on VSS has a fraction of the gm of an MR1 mirror at that current, so it adds little.
+XMFLP lsp VSS VDD VDD sg13_lv_pmos w=3u l=8u ng=1
+XMFLN lsn VSS VDD VDD sg13_lv_pmos w=3u l=8u ng=1
+* short L for its high threshold, wide against flicker noise
+XMAP xap lsp VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6
+XMAN xan lsn VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6
+* Stack a device of twice the width and L = 0.5 um on the same gate. Its lower threshold keeps MAP
+* saturated, and the stack's output resistance keeps the boost gain high.
+XMAP2 vbncp lsp xap VSS sg13_lv_nmos w=60u l=0.5u ng=12
+XMAN2 vbncn lsn xan VSS sg13_lv_nmos w=60u l=0.5u ng=12
+* Bias the load like MFL (34 uA at tt), so that both currents move alike over the corners and the
+* held drain voltage spreads by 30 mV rather than 45 mV.
+XMALP vbncp VSS VDD VDD sg13_lv_pmos w=10u l=8u ng=2
+XMALN vbncn VSS VDD VDD sg13_lv_pmos w=10u l=8u ng=2
+* Without this capacitor (3 pF) the cascode's gate-drain overlap turns each output's swing into cascode
+* current above the boost's bandwidth, and the output impedance leaves the one-pole form by over 30% at 3 GHz.
+XCBST vbncp vbncn cap_cmim w=44.7u l=44.7u
 
 * Common-mode feedback
-* Give each sensing pair seven fingers against MR1's 6 (17 uA): the extra finger covers
+* Give each sensing pair seven fingers against MR1's 6 (18 uA): the extra finger covers
 * the sinks' lower drain voltage, so the outputs settle near VCM.
 XMCTA ca pb VDD VDD sg13_lv_pmos w=35u l=1u ng=7
 XMCTB cb pb VDD VDD sg13_lv_pmos w=35u l=1u ng=7
@@ -108,6 +127,13 @@ XMSB2 nc VCM cb VDD sg13_lv_pmos w=10u l=0.3u ng=2
 * a tenth of one sink with one resistor unit, so the sinks carry ten times the sensed current
 XMCD nc nc sd VSS sg13_lv_nmos w=20u l=1u ng=4
 XRDD sd VSS VSS rppd w=1u l=12u b=0
+* Feed each sense pair's source forward to nc. The boost holds fp, which removes the lead that the sinks'
+* gate-drain capacitance gave the loop, and these capacitors put it back (16 degrees at ff).
+XCFA ca nc cap_cmim w=25.8u l=25.8u
+XCFB cb nc cap_cmim w=25.8u l=25.8u
+* Four fifths of an MR1 finger into nc return the output common mode to VCM, which the level-shift
+* current through the sinks would otherwise lift by about 10 mV.
+XMNB nc pb VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 
 * Integrating loads
 * R_E*C_I = 6.25 ns
