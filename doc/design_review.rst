@@ -204,3 +204,28 @@ Two further cases were found by reading the plan. Both held for the plan as it s
      - major
      - In test mode the model drives eps from VCM through the last Rin section and the short, with r_tap and r_short read from the front end's block simulation, and C_T from the extracted front end acts at eps as it does on the chip. A model run with 5 mV more integrator offset moves the count by 1.06 of 4096·5·Vos/(2·0.6 V) at tt (model bench).
      - row ``self_test_gain`` (model bench, every corner, 0.9 to 1.1) and row ``self_test`` (selftest bench, 16 mismatch samples)
+
+Integrator gain boost
+---------------------
+
+The boosted cascodes keep the integrator's ports, levels and output common mode, and the plan's description of the block (a PMOS-input pair, cascoded as needed) still holds, so the plan was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Integrator DC gain at fast
+     - At ff the NMOS stack has 0.35 V for about 0.38 V of cascode, sink and degeneration drops, so the sinks sit in triode and the DC gain reads 45.0 dB against the plan's 50 dB. The model puts about 2 dB of the fast corner's SNDR there.
+     - major
+     - Each NMOS cascode gate is driven by its own boost amplifier, which holds the sink's drain at 0.15 to 0.18 V over the corners. The DC gain reads 52.3 dB at fast.
+     - row ``integrator_dc_gain`` (cmfb bench, every corner, at least 50 dB); row ``sndr``
+   * - Boost bandwidth
+     - A boost that rolls off inside the loop's bandwidth leaves the output impedance outside the model's one-pole form, and the model's extraction then stops.
+     - major
+     - The boost reaches about 100 MHz, and a 3 pF capacitor between the two cascode gates keeps the fit within 13%.
+     - model bench (the fit stops the bench above 15%)

@@ -108,13 +108,18 @@ ngspice draws mismatch in instance order, so the quantizer deck of the model's e
 
 ## Model SNDR at tt and fast
 
-The model bench reads 66.06 dB at tt and 65.28 dB at fast (three noise seeds of 65536 clocks, pooled), against the specification's 66 dB, with slow at 66.9 dB on one seed. Without thermal noise the model reads 68.3 dB at tt and 66.3 dB at fast, so the quantization noise floor, not the thermal noise, sets the shortfall. Three attempts are recorded.
+The model bench read 66.06 dB at tt and 65.28 dB at fast (three noise seeds of 65536 clocks, pooled), against the specification's 66 dB, with slow at 66.9 dB on one seed. Without thermal noise the model read 68.3 dB at tt and 66.3 dB at fast, so the quantization noise floor, not the thermal noise, set the shortfall. Four attempts are recorded.
 
 1. As built, with R_E·C_I at 1.58·Ts (tt) and 1.44·Ts (fast): 66.06 and 65.28 dB.
 2. R_E retuned on the model at the worst corner, as the plan intends: 1.1 and 1.2 times R_E read 66.14 and 66.33 dB at tt and 65.59 and 65.37 dB at fast (pooled seeds). The gain is within the scatter of the estimate, and R_E was left as drawn.
 3. The integrator's DC gain at fast, which the model ties to about 2 dB of the floor (r_o three times larger reads 68.3 dB noiseless at fast against 66.3 dB). The fast operating point shows why it is 45.0 dB: the NMOS stack has 0.35 V for the cascode's 0.165 V, the sink's 0.158 V and the 0.061 V degeneration drop, so the sinks sit in triode. Wider sinks (400 um) reached 46.4 dB at fast and 50.2 dB at tt, but their capacitance at fp, seen through the cascode, put the output load over the 185 fF row. Sink, cascode and bias sweeps on the schematic reached at most 47.4 dB at fast. A gain-boosted NMOS cascode reached 52.1 to 52.8 dB at fast on the schematic, but its boost rolls off between 0.1 and 10 MHz, the output impedance then no longer fits the model's one-pole form within 15%, and its reference leaves the sinks in triode at slow. It was not taken further.
+4. Gain-boosted NMOS cascodes, drawn and extracted. Each sink's drain is held by its own amplifier (an NMOS diode level shift into a stacked common-source stage with long PMOS loads gated from VSS), at 0.15 to 0.18 V over the corners, so the cascodes stay saturated at ff. The DC gain is 52.3 dB at fast, 60.6 dB at tt and 62.6 dB at slow (cmfb bench, extracted), and the model reads 66.57 dB at tt, 67.51 dB at slow, 66.31 dB at slow passives and 85 C and 65.92 dB at fast. At fast r_o is now about 85 kohm, set by the PMOS side, and the fitted R_E falls from about 1550 to 1440 ohm because the boosted output loses more above 100 MHz. On the model, the fitted R_E put back to 1550 ohm gains about 0.5 dB at fast, and r_o three times larger about 0.6 dB. The fast estimate scatters between 65.8 and 66.4 dB for nearly identical parameter sets on its three seeds.
 
-The SNDR row stays open at tt and fast with these figures. A gain-boosted or otherwise restructured integrator is the change that the model points to.
+The SNDR row stays open at fast with this figure. A longer R_E, chosen on the model at all corners, is the next change that the model points to.
+
+## Boost amplifiers of the integrator
+
+The first boost amplifier (a PMOS follower fed from a mirror of the reference, with a 3 um input device) raised the noise row to 71.2 uV at fast and 72.0 uV at slow and 85 C. An NMOS diode level shift, a 30 um input device and long current sources with their gates on VSS cut the boost's share to about 0.6 uV. With one boost for each cascode gate, the cascodes' gate-drain overlap turned the output swing into cascode current above the boost's bandwidth, and the output-impedance fit missed by 30 to 41% at 3 GHz. A 3 pF capacitor between the two cascode gates brought it to 11 to 13%. A 10 pF capacitor from each gate to ground instead read C_I 20% high and was not taken. Holding fp also removed the lead that the sinks' gate-drain capacitance gave the common-mode loop, and its margin fell to 42 to 48 degrees at fast. A 1 pF capacitor from each sense pair's source to nc restored 58 to 63 degrees. A 60 um level shift held the sinks' drain at 0.21 V at slow and 85 C, which left the cascode in triode there (output load 175.6 fF on the schematic). A 30 um shift with the VSS-gated load narrowed the spread of the held voltage from 45 to 28 mV. A reference resistor 9% shorter with 64 um cascodes failed the output-impedance fit at slow, 85 C and code 0 (15.2%), and 72 um cascodes read 12.0%. DRC found a gate contact beyond the end of a 0.13 um poly bar (Cnt.g) and two PMOS devices too close (pSD.b), both mended in the layout script.
 
 ## Self-test logic in the transistor decks
 
