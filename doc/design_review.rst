@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
 Faults
 ------
 
-The CMFB sense fault was first planted as a patch to the integrator's schematic alone. Once the integrator was drawn, sign-off simulated its extraction, so the patched schematic no longer matched the layout and the row gave no value instead of failing. That entry (``cmfb_sense_swapped``) stays in ``signoff/modulator.toml`` and is listed as a miss in ``signoff/pending``. A second CMFB fault (``cmfb_sense_open``) leaves the VCM-side sense drains off the mirror in both the schematic and the layout script, is rebuilt with ``make extracted``, and is caught at every corner (phase margin -180 degrees). The layout fault (``rsc_lpf_open_wire``) opens one resistor strap in the front end's layout script and is caught by LVS in ``signoff/rsc_lpf.toml``.
+The CMFB sense fault was first planted as a patch to the integrator's schematic alone. Once the integrator was drawn, sign-off simulated its extraction, so the patched schematic no longer matched the layout and the row gave no value instead of failing. The patch (``cmfb_sense_swapped``) now draws the same swap into the layout script as well, moving nc's riser to the output-side drains and VSS to the VCM-side ones, and is rebuilt with ``make extracted``. On that copy the extraction matches its schematic, the outputs latch near VDD, and the cmfb bench reads -180 degrees at tt against 74.2 on the design (``signoff sim`` of the cmfb bench at tt on both copies). A second CMFB fault (``cmfb_sense_open``) leaves the VCM-side sense drains off the mirror in both the schematic and the layout script, is rebuilt with ``make extracted``, and is caught at every corner (phase margin -180 degrees). The layout fault (``rsc_lpf_open_wire``) opens one resistor strap in the front end's layout script and is caught by LVS in ``signoff/rsc_lpf.toml``.
 
 The R_E fault (``r_e_shorted``) straps each R_E in the integrator's layout script with an untagged Metal2 box and takes C_I straight to the outputs in the schematic, rebuilt with ``make extracted``. With it the model reads 38.8 dB at tt, and the CMFB phase margin in the integrator's own configuration falls to 29.9 to 32.3 degrees (runs by hand on a patched copy). Its entry on the SNDR row can't count as a catch while that row fails at tt and fast without it, so it is listed in ``signoff/pending``, and a second entry on the CMFB row (``r_e_shorted_cmfb``) catches the same patch. The logic fault (``window_off_by_one``) moves the self-test window to 1921 to 2177, and the logic bench fails four of its checks.
 
