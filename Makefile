@@ -21,9 +21,11 @@ export KLAYOUT_PATH
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
+# Give each run its own temp folder, because the kit's PCell library writes and then deletes
+# a fixed file there, and parallel runs (the fault copies) race for it.
 build/gds/%.gds: layout/%.py
-	@mkdir -p build/gds
-	klayout -zz -rd output=$@ -r $<
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -rd output=$@ -r $<
 
 # extract the drawn blocks and merge their identical fingers for simulation
 # Magic lists every finger as a device of its own, which made the loop bench over 30 minutes a corner.

@@ -41,7 +41,7 @@ def transistor_density(folder, name, fraction, code):
         raise MeasureError(f"ngspice failed for the {name} input, see {folder}/dc.log")
 
     table = read_columns(os.path.join(folder, "agree_dc.dat"), 4)
-    _, bits = sample_bits(table[:, 0], table[:, 3], table[:, 1])
+    _, bits = sample_bits(table[:, 0], table[:, 3], table[:, 1], edge="rising")
     if len(bits) < CLOCKS:
         raise MeasureError(f"the {name} run gave {len(bits)} clocks, not {CLOCKS}")
     return ones_density(bits[:CLOCKS])

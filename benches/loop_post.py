@@ -80,12 +80,17 @@ def main_sine():
     print("loop_post: reading the sine run", flush=True)
     sine = read_columns(os.path.join(folder, "loop_sine.dat"), 12)
     vdd = sine[:, 3].max()
-    _, bits = sample_bits(sine[:, 0], sine[:, 3], sine[:, 1])
+    _, bits = sample_bits(sine[:, 0], sine[:, 3], sine[:, 1], edge="rising")
+    _, early = sample_bits(sine[:, 0], sine[:, 3], sine[:, 1])
+    count = min(len(bits), len(early))
+    late = int(np.sum(bits[settle:count] != early[settle:count]))
     bits = bits[settle:]
     sinad, fit = bitstream_sinad(bits, params["fin_hz"])
     print(f"sine_clocks = {len(bits)}")
     print(f"sine_amplitude_fs = {fit['amplitude']:.4f}")
     print(f"sinad_db = {sinad:.2f}")
+    # Decisions that settled after the falling edge, which a reader on that edge would miss.
+    print(f"late_decisions = {late}")
 
     gap, margin, moves = phase_figures(sine, vdd)
     print(f"gap_ps = {gap * 1e12:.1f}")
@@ -106,7 +111,7 @@ def main_dc():
     settle = int(read_params(os.path.join(folder, "loop.params"), ("settle_clocks",))["settle_clocks"])
     print("loop_post: reading the DC run", flush=True)
     dc = read_columns(os.path.join(folder, "loop_dc.dat"), 4)
-    _, dc_bits = sample_bits(dc[:, 0], dc[:, 3], dc[:, 1])
+    _, dc_bits = sample_bits(dc[:, 0], dc[:, 3], dc[:, 1], edge="rising")
     print(f"density_positive = {ones_density(dc_bits[settle:]):.4f}")
 
 

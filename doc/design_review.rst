@@ -229,3 +229,23 @@ The boosted cascodes keep the integrator's ports, levels and output common mode,
      - major
      - The boost reaches about 100 MHz, and a 3 pF capacitor between the two cascode gates keeps the fit within 13%.
      - model bench (the fit stops the bench above 15%)
+
+Bitstream timing
+----------------
+
+This case was found by the loop bench at slow, not by reading the plan. The plan's ports, levels and timing are unchanged, and the reading instant lies inside the window in which the plan gives BIT as valid, so the plan was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Late decision
+     - The plan gives BIT within 0.8 ns of CLKQ for 1 mV. A smaller input regenerates with about 90 ps a decade at slow, so about one decision in a thousand settles after the falling edge of CLK but before φ2. The feedback uses it, a reader on the falling edge does not, and the one unshaped error takes the loop's SINAD from 53 to 32 dB.
+     - major
+     - BIT is read at the rising edge of CLK that closes its cycle, where it always equals the bit fed back. The datasheet tells the user to register it there.
+     - row ``conversion`` (loop bench, every corner), which reads BIT there and prints the late decisions

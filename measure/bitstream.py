@@ -60,19 +60,38 @@ def crossings(time, wave, level, rising):
 
 def falling_edges(time, clock):
     """Times at which the clock falls through the middle of its swing."""
+    return clock_edges(time, clock, rising=False)
+
+
+def clock_edges(time, clock, rising):
     if clock.max() - clock.min() < 0.1:
         raise MeasureError("clock does not toggle")
-    return crossings(time, clock, 0.5 * (clock.max() + clock.min()), rising=False)
+    return crossings(time, clock, 0.5 * (clock.max() + clock.min()), rising=rising)
 
 
-def sample_bits(time, clock, bit):
-    """Sample BIT at each falling clock edge, as the self-test logic does."""
+def sample_bits(time, clock, bit, edge="falling"):
+    """Sample BIT once a clock.
+
+    edge="falling" reads BIT at each falling clock edge, as the self-test logic does.
+    edge="rising" reads it at the rising edge that closes each cycle, where BIT still holds
+    the decision that the loop fed back, however late the quantizer resolved.
+    """
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not increasing")
     swing = bit.max() - bit.min()
-    edges = falling_edges(time, clock)
-    if len(edges) == 0:
+    falling = falling_edges(time, clock)
+    if len(falling) == 0:
         raise MeasureError("no falling clock edge")
+    if edge == "falling":
+        edges = falling
+    elif edge == "rising":
+        # Each cycle's rising edge closes the cycle before it, so skip any before the first fall.
+        edges = clock_edges(time, clock, rising=True)
+        edges = edges[edges > falling[0]]
+        if len(edges) == 0:
+            raise MeasureError("no rising clock edge after a falling one")
+    else:
+        raise MeasureError(f"unknown clock edge {edge!r}")
     levels = np.interp(edges, time, bit)
     if swing < 0.1:
         # A stuck output is still a bitstream: judge it against the clock's swing.

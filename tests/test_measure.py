@@ -144,6 +144,41 @@ def test_falling_edge_sampling(tmp_path):
     assert np.array_equal(sampled, bits[: len(sampled)])
 
 
+def write_late_waveform(path, bits, settle_fraction=0.6, period=1 / FS_HZ, points=40):
+    """Write clock and BIT where each decision settles after the falling edge and holds a whole period."""
+    rows = []
+    for k in range(len(bits)):
+        for j in range(points):
+            fraction = j / points
+            time = (k + fraction) * period
+            clock = 1.2 if fraction < 0.5 else 0.0
+            # BIT still shows the previous decision until it settles late in the cycle.
+            held = bits[k] if fraction >= settle_fraction else (bits[k - 1] if k else 0)
+            rows.append(f"{time:.6e} {1.2 * held:.4f} {time:.6e} {clock:.4f}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_rising_edge_reads_late_decisions(tmp_path):
+    bits = first_order_bits(0.3, 512)
+    path = tmp_path / "late.dat"
+    write_late_waveform(path, bits)
+    table = read_columns(path, 4)
+    _, held = sample_bits(table[:, 0], table[:, 3], table[:, 1], edge="rising")
+    _, early = sample_bits(table[:, 0], table[:, 3], table[:, 1])
+    assert np.array_equal(held, bits[: len(held)])
+    assert len(held) == len(bits) - 1
+    # The falling edge comes before each decision and reads the one before it.
+    assert np.array_equal(early[1:], bits[: len(early) - 1])
+
+
+def test_unknown_edge_fails(tmp_path):
+    path = tmp_path / "wave.dat"
+    write_waveform(path, first_order_bits(0.5, 64))
+    table = read_columns(path, 4)
+    with pytest.raises(MeasureError):
+        sample_bits(table[:, 0], table[:, 3], table[:, 1], edge="both")
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_columns(tmp_path / "absent.dat", 4)

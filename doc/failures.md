@@ -132,3 +132,11 @@ The first sign-off run with the self-test bench (make signoff on commit 226ef38)
 ## Phase times between the model and its extraction
 
 The extraction first gave phi2's fall from the clock edge that follows phi2 (0.31 ns), while the model reads every phase from the edge that opens its period and stopped with "clock phases out of order". The extraction now adds one period to phi2's fall, and its range check expects a value between one and two periods.
+
+## Late decisions at the slow corner
+
+The clean-clone CI run on commit 91377d1 read the loop bench's SINAD at slow as 31.74 dB against 40 dB, with 54.67 dB at tt and 54.10 dB at fast. The loop itself was sound: the integrator's outputs stayed within ±0.14 V and the ones density over each 32 clocks followed the input. The bench read BIT at the falling edge of CLK, and in one clock of 800 the quantizer resolved an input of a few microvolts 2.05 ns after the rising edge, after that falling edge (1.95 ns) but before φ2 (about 2.8 ns). The feedback used the new bit and the bench read the old one, and that one error, which the loop did not shape, was the whole loss. A hand rerun of the bench's slow deck with the integrator outputs saved gave the same bits. At slow the quantizer regenerates with a time constant of about 90 ps (0.795 ns for 1 mV, 0.995 ns for 100 uV and 1.134 ns for 30 uV on the quantizer bench's slow deck), and BIT moved later than 1.6 ns after the rising edge in 13 of 379 moves. Wider regeneration devices gave at most 75 ps, because their own capacitance grows with their gain, so the quantizer was left as it is. The bitstream is now read at the rising edge of CLK that closes each cycle, where BIT always equals the bit fed back, in the loop, loop_dc and agree benches. The datasheet tells the user to register BIT there. The bits of the same slow run read that way give 53.43 dB, and the sine bench prints late_decisions, the number of falling-edge readings that differ.
+
+## Parallel layout runs
+
+The fault copies of the CI run on commit 91377d1 drew their layouts at the same time, and two of them failed, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading. Each layout run now has a temporary folder of its own under build/tmp.
