@@ -245,7 +245,7 @@ This case was found by the loop bench at slow, not by reading the plan. The plan
      - Fix
      - Covered by
    * - Late decision
-     - The plan gives BIT within 0.8 ns of CLKQ for 1 mV. A smaller input regenerates with about 90 ps a decade at slow, so about one decision in a thousand settles after the falling edge of CLK but before φ2. The feedback uses it, a reader on the falling edge does not, and the one unshaped error takes the loop's SINAD from 53 to 32 dB.
+     - The plan gives BIT within 0.8 ns of CLKQ for 1 mV. At slow the latch regenerates with a time constant of about 90 ps, 0.2 ns more for each decade less input, so about one decision in a thousand settles after the falling edge of CLK but before φ2. The feedback uses it, a reader on the falling edge does not, and the one unshaped error takes the loop's SINAD from 53 to 32 dB.
      - major
      - BIT is read at the rising edge of CLK that closes its cycle, where it always equals the bit fed back. The datasheet tells the user to register it there.
      - row ``conversion`` (loop bench, every corner), which reads BIT there and prints the late decisions

@@ -31,7 +31,7 @@ The negative side is the mirror image, with the references crossed. The IP is de
 | PASS | out | self-test result from the self-test logic; low until its count is complete |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-BIT changes once each clock, after CLKQ. Register it on the rising edge of CLK that closes its cycle, because that is the only instant at which it always equals the bit that the loop fed back. A quantizer input of a few microvolts regenerates slowly, and at the slow corner such a decision can settle after the falling edge of CLK but before φ2, so the feedback uses it and a reader on the falling edge misses it. The loop bench's sine run at slow had one such decision in 800 clocks (CI run named under Performance), and read on the falling edge that single bit cost 22 dB of SINAD. The self-test logic counts on the falling edge, where a late decision moves the count by one. The self-test logic also has DONE, which rises when the count is complete, and ONES[12:0], the count itself, for a tester that reads more than PASS.
+BIT changes once each clock, after CLKQ. Register it on the rising edge of CLK that closes its cycle, because there it always equals the bit that the loop fed back. A quantizer input of a few microvolts regenerates slowly, and at the slow corner such a decision can settle after the falling edge of CLK but before φ2, so the feedback uses it and a reader on the falling edge misses it. The loop bench's sine run at slow had one such decision in 800 clocks (clean-clone CI run on commit 91377d1), and read on the falling edge that single bit cost 22 dB of SINAD. The self-test logic counts on the falling edge, where a late decision moves the count by one. The self-test logic also has DONE, which rises when the count is complete, and ONES[12:0], the count itself, for a tester that reads more than PASS.
 
 ## Operating conditions
 
