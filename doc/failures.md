@@ -115,7 +115,7 @@ The model bench read 66.06 dB at tt and 65.28 dB at fast (three noise seeds of 6
 3. The integrator's DC gain at fast, which the model ties to about 2 dB of the floor (r_o three times larger reads 68.3 dB noiseless at fast against 66.3 dB). The fast operating point shows why it is 45.0 dB: the NMOS stack has 0.35 V for the cascode's 0.165 V, the sink's 0.158 V and the 0.061 V degeneration drop, so the sinks sit in triode. Wider sinks (400 um) reached 46.4 dB at fast and 50.2 dB at tt, but their capacitance at fp, seen through the cascode, put the output load over the 185 fF row. Sink, cascode and bias sweeps on the schematic reached at most 47.4 dB at fast. A gain-boosted NMOS cascode reached 52.1 to 52.8 dB at fast on the schematic, but its boost rolls off between 0.1 and 10 MHz, the output impedance then no longer fits the model's one-pole form within 15%, and its reference leaves the sinks in triode at slow. It was not taken further.
 4. Gain-boosted NMOS cascodes, drawn and extracted. Each sink's drain is held by its own amplifier (an NMOS diode level shift into a stacked common-source stage with long PMOS loads gated from VSS), at 0.15 to 0.18 V over the corners, so the cascodes stay saturated at ff. The DC gain is 52.3 dB at fast, 60.6 dB at tt and 62.6 dB at slow (cmfb bench, extracted), and the model reads 66.57 dB at tt, 67.51 dB at slow, 66.31 dB at slow passives and 85 C and 65.92 dB at fast. At fast r_o is now about 85 kohm, set by the PMOS side, and the fitted R_E falls from about 1550 to 1440 ohm because the boosted output loses more above 100 MHz. On the model, the fitted R_E put back to 1550 ohm gains about 0.5 dB at fast, and r_o three times larger about 0.6 dB. The fast estimate scatters between 65.8 and 66.4 dB for nearly identical parameter sets on its three seeds.
 
-The SNDR row stays open at fast with this figure. A longer R_E, chosen on the model at all corners, is the next change that the model points to.
+The clean-clone CI run on commit 91377d1 read the same figures: 66.57 dB at tt, 67.51 dB at slow, 66.31 dB at slow passives and 85 C and 65.92 dB at fast. On that run's fast parameters, by hand, the model reads 68.28 dB without thermal noise, and R_E 1.1 and 1.2 times longer reads 66.15 and 65.94 dB (three seeds pooled each), which lies within the estimate's scatter, so R_E was left as drawn. The SNDR row stays open at fast with this figure.
 
 ## Boost amplifiers of the integrator
 
