@@ -50,7 +50,7 @@ BIT changes once each clock, after CLKQ. Register it on the rising edge of CLK t
 
 Rin is an rppd resistor and C1 a MIM capacitor, and each spreads by about ±10% over the process. The chip's RC calibration measures the same resistor and capacitor types and sets TRIM to the code whose Rin·C1·fs is nearest to 1. The code scales C1 and C_I together, so it also holds gm·Ts/C_I and R_E·C_I, because the integrator's bias makes gm track 1/R. Leave TRIM static while the modulator runs.
 
-| passives | code that calibration picks (model bench, CI run on commit 81afce7) | Rin·C1·fs at that code |
+| passives | code that calibration picks (model bench, CI run on commit 27d78dc) | Rin·C1·fs at that code |
 |---|---|---|
 | typical | 3 | 0.999 |
 | slow (rppd and MIM high) | 0 | 0.966 |
@@ -68,32 +68,33 @@ The production tester checks the modulator without a signal source. The procedur
 4. Read PASS. It is high when the count lies within 2048 ± 128 (1920 to 2176).
 5. Lower TEST to clear the logic. A new rising edge of TEST starts a fresh count.
 
-With the taps shorted, eps is driven from VCM through the last 5 kΩ section and the short, so the integrator's input offset Vos reaches the count as about 5·Vos against the full scale. A positive offset lowers the count by about 4096·5·Vos/(2·0.6 V), and the window holds an offset of up to about 7.5 mV. The model's run with 5 mV of added offset moves the count by 1.055, 1.066 and 1.078 times that figure at tt, slow and fast (row self_test_gain, 0.9 to 1.1, CI run on commit 81afce7).
+With the taps shorted, eps is driven from VCM through the last 5 kΩ section and the short, so the integrator's input offset Vos reaches the count as about 5·Vos against the full scale. A positive offset lowers the count by about 4096·5·Vos/(2·0.6 V), and the window holds an offset of up to about 7.5 mV. The model's run with 5 mV of added offset moves the count by 1.066, 1.066 and 1.078 times that figure at tt, slow and fast (row self_test_gain, 0.9 to 1.1, CI run on commit 27d78dc).
 
 ## Performance
 
-Every figure here comes from the clean-clone CI run on commit 81afce7 (2026-12-23), which ran `signoff run` on every configuration. The source column says whether a figure comes from the model, from the transistors with the front end and integrator extracted from their layouts (the quantizer and clock generator are schematics with estimated wire loads), or from a schematic. The corners are tt (1.2 V, 27 °C), slow (ss transistors, high rppd and MIM, 1.08 V, −40 °C) and fast (ff, low rppd and MIM, 1.32 V, 85 °C). Noise is judged at 85 °C at each corner.
+Every figure here comes from the clean-clone CI run on commit 27d78dc (2026-12-23), which ran `signoff run` on every configuration. The source column says whether a figure comes from the model, from the transistors with the front end and integrator extracted from their layouts (the quantizer and clock generator are schematics with estimated wire loads), or from a schematic. The corners are tt (1.2 V, 27 °C), slow (ss transistors, high rppd and MIM, 1.08 V, −40 °C) and fast (ff, low rppd and MIM, 1.32 V, 85 °C). Noise is judged at 85 °C at each corner.
 
 | figure | source | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| SNDR at −6 dBFS, 1 MHz, 2 MHz band (dB) | model | model | 65.94 | 66.85 | 65.28 | ≥ 66, **not met** at tt and fast |
-| SNDR at −6 dBFS, slow corner at 85 °C (dB) | model | model | | 65.98 | | ≥ 66, **not met** |
-| alias rejection, tone at fs + 1 MHz (dB) | model | model | 52.27 | 54.08 | 51.32 | ≥ 44 |
-| SNDR loss at 10 ps rms clock jitter (dB) | model | model | 0.08 | −0.40 | −0.07 | ≤ 1, stretch |
+| SNDR at −6 dBFS, 1 MHz, 2 MHz band (dB) | model | model | 66.57 | 67.51 | 65.92 | ≥ 66, **not met** at fast |
+| SNDR at −6 dBFS, slow corner at 85 °C (dB) | model | model | | 66.31 | | ≥ 66 |
+| alias rejection, tone at fs + 1 MHz (dB) | model | model | 51.60 | 53.49 | 50.65 | ≥ 44 |
+| SNDR loss at 10 ps rms clock jitter (dB) | model | model | −0.16 | 0.43 | 0.17 | ≤ 1, stretch |
 | ones density, model against transistors, worst of 0 and ±0.25 of full scale | model and extracted | agree | 0 | 0.005 | 0.005 | ≤ 0.02 |
-| SINAD at −6 dBFS, 640 clocks, sine fit (dB) | extracted | loop | 52.88 | 51.24 | 53.58 | ≥ 40 |
-| peak residue at eps (mV) | extracted | loop | 14.35 | 12.86 | 15.57 | ≤ 80 |
-| power, supply and reference (mW) | extracted | loop | 0.699 | | | ≤ 1.5 at tt |
-| in-band input noise at 85 °C (µVrms, estimate) | extracted | noise | 66.56 | 69.52 | 63.55 | ≤ 70 |
+| SINAD at −6 dBFS, 799 clocks, sine fit, BIT read at the rising edge of CLK (dB) | extracted | loop | 54.67 | 53.43 | 54.09 | ≥ 40 |
+| peak residue at eps (mV) | extracted | loop | 14.39 | 13.24 | 17.85 | ≤ 80 |
+| power, supply and reference (mW) | extracted | loop | 0.861 | | | ≤ 1.5 at tt |
+| in-band input noise at 85 °C (µVrms, estimate) | extracted | noise | 67.09 | 69.74 | 64.63 | ≤ 70 |
 | quantizer decision for 1 mV (ns) | schematic | quantizer | 0.394 | 0.795 | 0.257 | ≤ 0.8 |
-| CMFB phase margin (degrees) | extracted | cmfb | 60.3 | 57.9 | 64.0 | ≥ 50 |
+| CMFB phase margin (degrees) | extracted | cmfb | 74.2 | 76.8 | 61.7 | ≥ 50 |
+| integrator DC gain (dB) | extracted | cmfb | 60.64 | 62.64 | 52.34 | ≥ 50, project row |
 | bias settling after a 10 µs supply ramp (µs) | extracted | startup | 0 | 0 | 0 | ≤ 5 |
-| integrator input offset, worst of 16 mismatch samples (mV) | extracted | offset | 0.50 | | | ≤ 5 at tt |
-| self-test count, 16 mismatch samples | model and logic | selftest | 2041 to 2056 | | | 1920 to 2176 |
+| integrator input offset, worst of 16 mismatch samples (mV) | extracted | offset | 0.51 | | | ≤ 5 at tt |
+| self-test count, 16 mismatch samples | model and logic | selftest | 2038 to 2054 | | | 1920 to 2176 |
 | self-test logic checks, failures | RTL in Icarus | logic | 78, 0 | | | ≥ 10, 0 |
 | self-test logic worst setup / hold slack, routed, 5% derate (ns) | flow | flow | | 0.362 / 0.247 | 0.336 / 0.093 | ≥ 0 |
 
-The model's SNDR is 0.02 to 0.72 dB short of 66 dB at tt, at fast and at slow passives with 85 °C. The model places most of the shortfall in the quantization floor (68.3 dB at tt and 66.3 dB at fast without thermal noise), and the largest part of that floor that it shows is the integrator's DC gain, which is 45.0 dB at fast and 48.7 dB at tt against a 50 dB design target. The noise figure is an estimate from .noise with each switched capacitor replaced by a noiseless resistor, plus the computed sampling term of C1 and its top plate. The jitter loss lies within the scatter of the three-seed SNDR estimate, which is why it reads negative at two corners. The SINAD of the transistor loop is measured over only 640 clocks with a 129-tap filter, so it moves by one to two dB between runs that differ only in simulator tolerance. It is a check that the circuit converts, and the model gives the SNDR.
+The model's SNDR is 0.08 dB short of 66 dB at fast and meets it at tt, at slow and at slow passives with 85 °C. Without thermal noise it reads 68.28 dB at fast, so the quantization floor and the thermal noise share the shortfall. The integrator's gain-boosted cascodes hold its DC gain at 52.3 dB or more at every corner. The noise figure is an estimate from .noise with each switched capacitor replaced by a noiseless resistor, plus the computed sampling term of C1 and its top plate. The jitter loss lies within the scatter of the three-seed SNDR estimate, which is why it reads negative at tt. The SINAD of the transistor loop is measured over only 799 clocks with a 129-tap filter, so it moves by one to two dB between runs that differ only in simulator tolerance. It is a check that the circuit converts, and the model gives the SNDR.
 
 ## Curves
 
@@ -101,7 +102,7 @@ The curves are drawn by `make curves` (`doc/curves.py`) from the model parameter
 
 ![SNDR against input level](sndr_vs_level.png)
 
-The curves come from the model parameters of the `make signoff` run on commit 226ef38, one commit before the CI run above. Its quantizer decision time was measured with a 10 mV input, against 40 mV in the CI run (0.336 against 0.295 ns at tt), which is why its tt point at −6 dBFS differs a little from the table. SNDR peaks at 69.7 dB (tt, −1 dBFS), 70.3 dB (slow, −1.5 dBFS) and 68.9 dB (fast, −3 dBFS) in 16384-point runs. The largest stable input, the highest level before SNDR falls more than 6 dB below its peak, is −0.5 dBFS at tt and −1 dBFS at slow and fast, and the modulator overloads without latching up at 0 dBFS (47 to 52 dB).
+The curves come from the model parameters of the clean-clone CI run on commit 91377d1, whose parameter files are byte for byte those of the run above (`make curves` with those files in `build/signoff`). SNDR peaks at 69.9 dB (tt, −1.5 dBFS), 70.3 dB (slow, −1.5 dBFS) and 69.0 dB (fast, −3 dBFS) in 16384-point runs. The largest stable input, the highest level before SNDR falls more than 6 dB below its peak, is −1 dBFS at every corner, and the modulator overloads without latching up at 0 dBFS (46 to 50 dB).
 
 ![Output spectrum at -6 dBFS](spectrum.png)
 
@@ -116,7 +117,7 @@ The front end and the integrator are drawn by KLayout scripts from the kit's par
 | block | size | area |
 |---|---|---|
 | rsc_lpf | 220 × 132 µm | 29117 µm² |
-| gmc_integrator | 229 × 106 µm | 24330 µm² |
+| gmc_integrator | 229 × 172 µm | 39308 µm² |
 
 ![rsc_lpf layout](rsc_lpf_layout.png)
 
