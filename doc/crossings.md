@@ -8,7 +8,7 @@ The three locked corners move transistors, passives, supply and temperature toge
 | ff_wcs_hot | ff | wcs | 1.08 V | 85 C | 0 |
 | ss_wcs_hot | ss | wcs | 1.08 V | 85 C | 0 |
 
-The crossings are defined in `crossings/crossings.toml`, which lists the same cells, layout and benches as `signoff/modulator.toml` but only these three corners. It lies outside `signoff/`, so CI and `make signoff` never run it, and it does not include the locked limits file, whose corners would otherwise be run as well. Its rows repeat the locked limits for these benches (decision, CMFB phase margin, start-up and noise at 85 C) and the project rows that judge the same benches' figures (clock gap, phi2 width, phi2 resistance, RC product and integrator load).
+The crossings are defined in `crossings/crossings.toml`, which lists the same cells, layout and benches as `signoff/modulator.toml` but only these three corners. It lies outside `signoff/`, so CI and `make signoff` never run it, and it does not include the locked limits file, whose corners would otherwise be run as well. Its rows repeat the locked limits for these benches (decision, CMFB phase margin, start-up and noise at 85 C) and the project rows that judge the same benches' figures (clock gap, phi2 width, phi2 resistance, RC product, integrator load and integrator DC gain).
 
 ## Running the crossings
 
@@ -24,21 +24,22 @@ The noise row is judged at 85 C and the other rows on the noise bench at each cr
 
 ## Results
 
-The run recorded here was made with `make crossings` on 2026-12-23 at 00:10 UTC, on commit 4e00c63 with a clean tree. The front end and the integrator were simulated from their extracted layouts (`make extracted`, with identical fingers merged), and the quantizer and clock generator as schematics, which is why signoff marks each row "met on the schematic". The run exited 0, so every row held at every crossing.
+The run recorded here was made with `make crossings` on 2026-12-23 at 13:25 UTC, on commit 5beb963 with one change in the work tree, the integrator_dc_gain row added to `crossings/crossings.toml`, which is committed with this record. The front end and the integrator were simulated from their extracted layouts (`make extracted`, with identical fingers merged), and the quantizer and clock generator as schematics, which is why signoff marks each row "met on the schematic". The run exited 0, so every row held at every crossing.
 
 | row | limit | ss_bcs_cold | ff_wcs_hot | ss_wcs_hot | status |
 |---|---|---|---|---|---|
 | decision (ns) | at most 0.8 | 0.795 | 0.385 | 0.676 | met |
-| cmfb_phase_margin (deg) | at least 50 | 62.6 | 57.5 | 58.9 | met |
+| cmfb_phase_margin (deg) | at least 50 | 79.4 | 62.5 | 70.6 | met |
 | startup (us) | at most 5 | 0 | 0 | 0 | met |
-| noise at 85 C (uVrms) | at most 70 | 63.85 | 69.20 | 69.52 | met |
+| noise at 85 C (uVrms) | at most 70 | 64.24 | 69.99 | 69.74 | met |
 | clock_gap (ps) | at least 80 | 363 | 224 | 364 | met |
 | phi2_width (ns) | at least 1.5 | 1.593 | 1.731 | 1.588 | met |
 | phi2_resistance (ohm) | at most 890 | 738 (671 at 85 C) | 439 | 752 | met |
 | rc_product | 0.96 to 1.04 | 1.011 (1.031 at 85 C) | 0.985 | 0.985 | met |
-| integrator_load (fF) | at most 185 | 163.9 (173.2 at 85 C) | 172.0 | 166.6 | met |
+| integrator_load (fF) | at most 185 | 164.1 (178.8 at 85 C) | 171.4 | 170.8 | met |
+| integrator_dc_gain (dB) | at least 50 | 61.74 | 51.29 | 57.14 | met |
 
-The noise row is the tightest, at 69.5 uVrms at ss_wcs_hot, which is the locked slow corner taken to 85 C. The quantizer bench has no passives and no trim, so at ss_bcs_cold it repeats the locked slow corner, 5 ps inside its limit.
+The noise row is the tightest, at 69.99 uVrms at ff_wcs_hot, 0.02 uVrms inside its limit, with 69.74 uVrms at ss_wcs_hot, which is the locked slow corner taken to 85 C. The integrator's DC gain is lowest at ff_wcs_hot (51.3 dB), where the fast transistors at 1.08 V leave its NMOS stack the least room. The quantizer bench has no passives and no trim, so at ss_bcs_cold it repeats the locked slow corner, 5 ps inside its limit.
 
 The tables below give every figure that the benches printed at each crossing. The absolute edge times that the quantizer and clocks benches measure on the way (tclk, tbit, tstart, tend and t_*) are left out, and you can find them in each run's `run.log` under `build/crossings/spec`.
 
@@ -76,20 +77,20 @@ The tables below give every figure that the benches printed at each crossing. Th
 
 | figure | ss_bcs_cold | ff_wcs_hot | ss_wcs_hot |
 |---|---|---|---|
-| out_cm_v | 0.36124 | 0.34924 | 0.3565 |
-| idd_ma | 0.32332 | 0.45852 | 0.39792 |
-| dc_gain_db | 49.398 | 44.606 | 45.357 |
-| int_gain_10mhz | 16.5 | 16.351 | 16.256 |
-| prop_gain_256mhz | 3.9408 | 3.0808 | 3.2092 |
-| int_fu_mhz | 165 | 163.51 | 162.56 |
-| cmfb_ugf_mhz | 23.608 | 21.062 | 19.789 |
-| phase_margin_deg | 62.611 | 57.45 | 58.898 |
+| out_cm_v | 0.35008 | 0.34741 | 0.34384 |
+| idd_ma | 0.43228 | 0.57433 | 0.49719 |
+| dc_gain_db | 61.738 | 51.293 | 57.142 |
+| int_gain_10mhz | 18.944 | 17.134 | 17.77 |
+| prop_gain_256mhz | 4.5909 | 3.3573 | 3.6262 |
+| int_fu_mhz | 189.44 | 171.34 | 177.7 |
+| cmfb_ugf_mhz | 38.954 | 23.456 | 29.936 |
+| phase_margin_deg | 79.389 | 62.519 | 70.618 |
 
 ### Start-up (startup bench)
 
 | figure | ss_bcs_cold | ff_wcs_hot | ss_wcs_hot |
 |---|---|---|---|
-| bias_drop_mv | 69.579 | 100.03 | 100.4 |
+| bias_drop_mv | 72.226 | 103.19 | 103.68 |
 | settle_us | 0 | 0 | 0 |
 
 ### Noise (noise bench)
@@ -106,14 +107,14 @@ The tables below give every figure that the benches printed at each crossing. Th
 | phi2_resistance_ohm | 738 | 671.36 | 439.08 | 439.08 | 751.82 | 751.82 |
 | rc_product | 1.011 | 1.0311 | 0.98534 | 0.98534 | 0.98539 | 0.98539 |
 | c_top_ff | 84.174 | 84.039 | 52.133 | 52.133 | 51.678 | 51.678 |
-| integrator_load_ff | 163.87 | 173.24 | 172.04 | 172.04 | 166.56 | 166.56 |
-| circuit_noise_uvrms | 36.113 | 45.009 | 50.355 | 50.355 | 50.837 | 50.837 |
+| integrator_load_ff | 164.06 | 178.83 | 171.42 | 171.42 | 170.75 | 170.75 |
+| circuit_noise_uvrms | 36.052 | 45.561 | 51.427 | 51.427 | 51.131 | 51.131 |
 | sampling_noise_uvrms | 35.843 | 45.282 | 47.468 | 47.468 | 47.421 | 47.421 |
-| input_uvrms | 50.881 | 63.846 | 69.201 | 69.201 | 69.521 | 69.521 |
+| input_uvrms | 50.838 | 64.236 | 69.985 | 69.985 | 69.736 | 69.736 |
 
 ## What was not run
 
 - The loop bench (the whole modulator), the c1_codes bench and the offset bench were not run at the crossings.
 - No mismatch samples were run at the crossings.
 - No crossing at 1.32 V was run, and no crossing with typical transistors or passives.
-- The model, self-test and logic rows have no bench at any corner yet.
+- The model, agree and selftest benches were not run at the crossings; the model's SNDR at slow passives and 85 C is the sign-off row `sndr_slow_hot`.
