@@ -75,7 +75,7 @@ Every figure below comes from the clean-clone CI run on commit 27d78dc (2026-12-
 
 The self-test logic's own rows run once, with no analog corner: its Icarus testbench made 78 checks with no failure (logic bench), and the stock OpenROAD flow routed it with no route or antenna violation and worst slacks of 0.362 ns setup and 0.247 ns hold at the slow corner, and 0.336 and 0.093 ns at the fast corner, with a 5% derate (flow bench).
 
-The SNDR row misses 66 dB only at fast, by 0.08 dB. Without thermal noise the model reads 68.28 dB there (a single run by hand on this run's parameters), so the quantization floor and the thermal noise share the shortfall. The gain-boosted integrator raised the DC gain at fast from 45.0 to 52.3 dB, which moved the fast figure from 65.28 to 65.92 dB and brought tt and slow passives at 85 C over the line. `doc/failures.md` records the four attempts, and `signoff/pending` lists the row. The jitter loss lies within the scatter of the three-seed estimate, so it reads slightly negative at tt. The loop bench reads BIT at the rising edge of CLK that closes each cycle, where it equals the bit fed back; at slow one decision in 799 settled after the falling edge (`doc/failures.md`, Late decisions at the slow corner). The quantizer's offset is printed by the offset bench for the model and judged by no row: over the same 16 samples it lies between -14.9 and 11.7 mV. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling term 4kT·Rin²·(C1 + C_T)·fs of each side, where C_T is the top plate's own capacitance read by the same bench. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
+The SNDR row misses 66 dB only at fast, by 0.08 dB. Without thermal noise the model reads 68.28 dB there (a single run by hand on this run's parameters), so the quantization floor and the thermal noise share the shortfall. The gain-boosted integrator raised the DC gain at fast from 45.0 to 52.3 dB, which moved the fast figure from 65.28 to 65.92 dB and brought tt and slow passives at 85 C over the line. `doc/failures.md` records the five attempts, and `signoff/pending` lists the row. The jitter loss lies within the scatter of the three-seed estimate, so it reads slightly negative at tt. The loop bench reads BIT at the rising edge of CLK that closes each cycle, where it equals the bit fed back; at slow one decision in 799 settled after the falling edge (`doc/failures.md`, Late decisions at the slow corner). The quantizer's offset is printed by the offset bench for the model and judged by no row: over the same 16 samples it lies between -14.9 and 11.7 mV. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling term 4kT·Rin²·(C1 + C_T)·fs of each side, where C_T is the top plate's own capacitance read by the same bench. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
 
 With the trim, a -6 dBFS sine reads 0.472 of full scale at tt, 0.493 at slow and 0.455 at fast in the loop bench of the same run.
 

@@ -108,14 +108,16 @@ ngspice draws mismatch in instance order, so the quantizer deck of the model's e
 
 ## Model SNDR at tt and fast
 
-The model bench read 66.06 dB at tt and 65.28 dB at fast (three noise seeds of 65536 clocks, pooled), against the specification's 66 dB, with slow at 66.9 dB on one seed. Without thermal noise the model read 68.3 dB at tt and 66.3 dB at fast, so the quantization noise floor, not the thermal noise, set the shortfall. Four attempts are recorded.
+The model bench read 66.06 dB at tt and 65.28 dB at fast (three noise seeds of 65536 clocks, pooled), against the specification's 66 dB, with slow at 66.9 dB on one seed. Without thermal noise the model read 68.3 dB at tt and 66.3 dB at fast, so the quantization noise floor, not the thermal noise, set the shortfall. Five attempts are recorded.
 
 1. As built, with R_E·C_I at 1.58·Ts (tt) and 1.44·Ts (fast): 66.06 and 65.28 dB.
 2. R_E retuned on the model at the worst corner, as the plan intends: 1.1 and 1.2 times R_E read 66.14 and 66.33 dB at tt and 65.59 and 65.37 dB at fast (pooled seeds). The gain is within the scatter of the estimate, and R_E was left as drawn.
 3. The integrator's DC gain at fast, which the model ties to about 2 dB of the floor (r_o three times larger reads 68.3 dB noiseless at fast against 66.3 dB). The fast operating point shows why it is 45.0 dB: the NMOS stack has 0.35 V for the cascode's 0.165 V, the sink's 0.158 V and the 0.061 V degeneration drop, so the sinks sit in triode. Wider sinks (400 um) reached 46.4 dB at fast and 50.2 dB at tt, but their capacitance at fp, seen through the cascode, put the output load over the 185 fF row. Sink, cascode and bias sweeps on the schematic reached at most 47.4 dB at fast. A gain-boosted NMOS cascode reached 52.1 to 52.8 dB at fast on the schematic, but its boost rolls off between 0.1 and 10 MHz, the output impedance then no longer fits the model's one-pole form within 15%, and its reference leaves the sinks in triode at slow. It was not taken further.
 4. Gain-boosted NMOS cascodes, drawn and extracted. Each sink's drain is held by its own amplifier (an NMOS diode level shift into a stacked common-source stage with long PMOS loads gated from VSS), at 0.15 to 0.18 V over the corners, so the cascodes stay saturated at ff. The DC gain is 52.3 dB at fast, 60.6 dB at tt and 62.6 dB at slow (cmfb bench, extracted), and the model reads 66.57 dB at tt, 67.51 dB at slow, 66.31 dB at slow passives and 85 C and 65.92 dB at fast. At fast r_o is now about 85 kohm, set by the PMOS side, and the fitted R_E falls from about 1550 to 1440 ohm because the boosted output loses more above 100 MHz. On the model, the fitted R_E put back to 1550 ohm gains about 0.5 dB at fast, and r_o three times larger about 0.6 dB. The fast estimate scatters between 65.8 and 66.4 dB for nearly identical parameter sets on its three seeds.
 
-The clean-clone CI run on commit 91377d1 read the same figures: 66.57 dB at tt, 67.51 dB at slow, 66.31 dB at slow passives and 85 C and 65.92 dB at fast. On that run's fast parameters, by hand, the model reads 68.28 dB without thermal noise, and R_E 1.1 and 1.2 times longer reads 66.15 and 65.94 dB (three seeds pooled each), which lies within the estimate's scatter, so R_E was left as drawn. The SNDR row stays open at fast with this figure.
+The clean-clone CI run on commit 91377d1 read the same figures: 66.57 dB at tt, 67.51 dB at slow, 66.31 dB at slow passives and 85 C and 65.92 dB at fast. On that run's fast parameters, by hand, the model reads 68.28 dB without thermal noise, and R_E 1.1 and 1.2 times longer reads 66.15 and 65.94 dB (three seeds pooled each), which lies within the estimate's scatter, so R_E was left as drawn. 5. R_E 1.1 times larger, drawn (rppd 0.91 um wide instead of 1 um, since a longer bar met the ground strip below it) and extracted, which puts R_E·C_I at 1.6·Ts at fast as the plan sets it. The model bench, run by hand on that extraction with `signoff sim` one corner at a time, read 65.97 dB at fast, 66.70 dB at tt, 67.31 dB at slow and 66.58 dB at slow passives and 85 C. Without thermal noise the model on the CI run's parameters with R_E scaled read 68.71 dB at fast (1.1 times), 68.63 dB at tt and 69.33 dB at slow, against 68.28, 68.13 and 68.70 dB as drawn, but 1.15 times read 67.57 dB at fast, so even the noiseless figure scatters by half a dB with the tone's bit pattern. The changes lie within that scatter, fast still misses, and R_E was left as drawn.
+
+The SNDR row stays open at fast with this figure.
 
 ## Boost amplifiers of the integrator
 
