@@ -382,14 +382,20 @@ MC_RIGHT, MNC_RIGHT = -38.82, -37.22
 OUT_X = MC_RIGHT - 0.15 - pitch(SIZE["MC"][1])
 
 
-def draw_side(sign):
-    n = SIDE_NETS[sign]
-
+def side_mapping(sign):
+    """Mirror x for one side, and a horizontal wire drawn in the mirrored frame."""
     def X(x):
         return x if sign < 0 else -x
 
     def hw(name, net, y, x1, x2, width):
         hwire(name, net, y, X(x1), X(x2), width)
+
+    return X, hw
+
+
+def draw_side(sign):
+    n = SIDE_NETS[sign]
+    X, hw = side_mapping(sign)
 
     # PMOS cascode in its own well, tied to its source
     print("gmc_integrator: side %s cascodes" % n["out"])
@@ -680,12 +686,7 @@ CAP_TOP = -18.5
 
 def draw_boost(sign):
     n = SIDE_NETS[sign]
-
-    def X(x):
-        return x if sign < 0 else -x
-
-    def hw(name, net, y, x1, x2, width):
-        hwire(name, net, y, X(x1), X(x2), width)
+    X, hw = side_mapping(sign)
 
     print("gmc_integrator: side %s boost amplifier" % n["out"])
     ls, xa, vb = n["ls"], n["xa"], n["vb"]
