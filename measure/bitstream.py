@@ -74,7 +74,7 @@ def sample_bits(time, clock, bit, edge="falling"):
 
     edge="falling" reads BIT at each falling clock edge, as the self-test logic does.
     edge="rising" reads it at the rising edge that closes each cycle, where BIT still holds
-    the decision that the loop fed back, however late the quantizer resolved.
+    the decision that the loop fed back, also when the quantizer resolved after the falling edge.
     """
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not increasing")
