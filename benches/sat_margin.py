@@ -2,9 +2,9 @@
 import math
 import sys
 
-# Devices carrying less than this are off or meant to conduct only a trickle (dummies, trim switches,
-# the start-up pull-up and its pull-down), so they are listed but not judged.
-MIN_CURRENT = 2e-6
+# Devices with less than this across them are closed switches (the C_I trim switches), dummies, or the
+# start-up device that holds its node at VSS once the bias runs, so they are counted but not judged.
+MIN_VDS = 0.02
 
 
 def read_table(path):
@@ -38,7 +38,7 @@ def margins(path, prefix):
             continue
         margin = abs(values["vds"]) - abs(values["vdss"])
         entry = (margin, name, values)
-        if abs(values.get("ids", 0.0)) < MIN_CURRENT:
+        if abs(values["vds"]) < MIN_VDS:
             skipped.append(entry)
         else:
             judged.append(entry)
@@ -55,9 +55,9 @@ for path in sys.argv[2:]:
         break
     judged.sort(key=lambda entry: entry[0])
     margin, name, values = judged[0]
-    print("sat_margin: %s worst %s at %.1f mV (vds %.3f V, vdss %.3f V, %.1f uA), %d devices judged, %d below %.0f uA"
+    print("sat_margin: %s worst %s at %.1f mV (vds %.3f V, vdss %.3f V, %.1f uA), %d devices judged, %d under %.0f mV"
           % (path, name, margin * 1e3, values["vds"], values["vdss"], values.get("ids", 0.0) * 1e6, len(judged),
-             len(skipped), MIN_CURRENT * 1e6))
+             len(skipped), MIN_VDS * 1e3))
     if worst is None or margin < worst[0]:
         worst = (margin, name, values, path)
 
