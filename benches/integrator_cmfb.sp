@@ -57,6 +57,57 @@ meas ac prop_gain_256mhz find vm(hd) at=256meg
 let int_fu = int_gain_10mhz*10
 echo "int_fu_mhz = $&int_fu"
 
+* Record every device at balance
+show n : vds vdss vgs ids > sat_balance.txt
+
+* Find the input offset that holds each swing end
+* Five secant steps on the DC output bring it within a few microvolts of the target. Values pass
+* between plots as variables, since every op starts a plot of its own.
+op
+let vod_zero = v(outp) - v(outn)
+set vod_zero = "$&vod_zero"
+set gain_swing = 1000
+foreach target 0.15 -0.15
+  set vid = 0
+  set vod_now = $vod_zero
+  set vid_step = 1e-4
+  repeat 5
+    let vid_next = $vid + $vid_step
+    set vid_next = "$&vid_next"
+    alter Vip dc = $vid_next/2
+    alter Vin dc = -$vid_next/2
+    op
+    let vod_next = v(outp) - v(outn)
+    let vid_step = ($target - vod_next)*($vid_next - $vid)/(vod_next - $vod_now)
+    set vid_step = "$&vid_step"
+    set vod_now = "$&vod_next"
+    set vid = $vid_next
+  end
+  let vod_mv = $vod_now*1e3
+  let vid_uv = $vid*1e6
+  set vod_mv = "$&vod_mv"
+  echo "cmfb: output held at $vod_mv mV by $&vid_uv uV at the input"
+  if $target > 0
+    show n : vds vdss vgs ids > sat_high.txt
+  else
+    show n : vds vdss vgs ids > sat_low.txt
+  end
+
+  * Run the differential response around the swing end
+  ac dec 5 1 100
+  let gain_end = db((v(outp)[1] - v(outn)[1])/(v(epsp)[1] - v(epsn)[1]))
+  echo "cmfb: gain at $vod_mv mV is $&gain_end dB"
+  if gain_end < $gain_swing
+    set gain_swing = "$&gain_end"
+  end
+end
+echo "dc_gain_swing_db = $gain_swing"
+alter Vip dc = 0
+alter Vin dc = 0
+
+* Judge the saturation margins of the integrator's devices
+shell python3 $ROOT/benches/sat_margin.py n.xdut. sat_balance.txt sat_high.txt sat_low.txt
+
 * Run the closed common-mode loop
 alter Vip ac = 0
 alter Vin ac = 0
@@ -64,13 +115,14 @@ alter Iip ac = 1
 alter Iin ac = 1
 ac dec 50 1k 10g
 let zcl = (v(outp) + v(outn))/2
+set closed_plot = $curplot
 
 * Open the loop and repeat
 alter Vforce dc = $vnc_op
 alter Rforce = 1e-3
 ac dec 50 1k 10g
 let zk = (v(outp) + v(outn))/2
-let tl = zk/ac2.zcl - 1
+let tl = zk/{$closed_plot}.zcl - 1
 let tmag = mag(tl)
 let tph = cph(tl)*180/pi
 let fr = real(frequency)
