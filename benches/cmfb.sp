@@ -28,18 +28,17 @@ Iip 0 outp dc 0 ac 0
 Iin 0 outn dc 0 ac 0
 
 * Loop break at the sinks' gate node
-* The source is held off through 1 Tohm until the loop is opened. Forcing the node at its own
-* operating point kills the feedback without moving the bias, so Blackman's formula
-* T = Z(killed)/Z(closed) - 1 gives the loop gain with every load in place.
-Vforce force 0 dc 0
+* A 1 F capacitor is joined to the node through 1 Tohm until the loop is opened. It shorts the node in
+* every AC run but leaves the DC solution alone, so the opened loop's operating point converges as the
+* closed one does. Blackman's formula T = Z(killed)/Z(closed) - 1 then gives the loop gain with every
+* load in place.
+Cforce force 0 1
 Rforce force Xdut.nc 1e12
 
 .option method=gear reltol=1e-4
 .control
 save all
 op
-let vnc = v(Xdut.nc)
-set vnc_op = "$&vnc"
 let cm = (v(outp) + v(outn))/2
 let idd = -i(Vdd)*1e3
 echo "out_cm_v = $&cm"
@@ -117,7 +116,6 @@ let zcl = (v(outp) + v(outn))/2
 set closed_plot = $curplot
 
 * Open the loop and repeat
-alter Vforce dc = $vnc_op
 alter Rforce = 1e-3
 ac dec 50 1k 10g
 let zk = (v(outp) + v(outn))/2
