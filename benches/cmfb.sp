@@ -42,6 +42,7 @@ op
 let cm = (v(outp) + v(outn))/2
 let idd = -i(Vdd)*1e3
 echo "out_cm_v = $&cm"
+set cm_value = "$&cm"
 echo "idd_ma = $&idd"
 
 * Run the differential response
@@ -60,43 +61,62 @@ show n : vds vdss vgs ids > sat_balance.txt
 
 * Find the input offset that holds each swing end
 * Five secant steps on the DC output bring it within a few microvolts of the target. Values pass
-* between plots as variables, since every op starts a plot of its own.
+* between plots as variables, since every op starts a plot of its own. A search that needs over
+* 20 mV at the input, or outputs that sit far from VCM, mean the swing cannot be held, so the gain
+* there is reported as -100 dB.
 op
 let vod_zero = v(outp) - v(outn)
 set vod_zero = "$&vod_zero"
 set gain_swing = 1000
+if abs($cm_value - 0.35) > 0.1
+  echo "cmfb: the outputs sit at $cm_value V, so the swing ends are not searched"
+  set gain_swing = -100
+  show n : vds vdss vgs ids > sat_high.txt
+  show n : vds vdss vgs ids > sat_low.txt
+end
 foreach target 0.15 -0.15
-  set vid = 0
-  set vod_now = $vod_zero
-  set vid_step = 1e-4
-  repeat 5
-    let vid_next = $vid + $vid_step
-    set vid_next = "$&vid_next"
-    alter Vip dc = $vid_next/2
-    alter Vin dc = -$vid_next/2
-    op
-    let vod_next = v(outp) - v(outn)
-    let vid_step = ($target - vod_next)*($vid_next - $vid)/(vod_next - $vod_now)
-    set vid_step = "$&vid_step"
-    set vod_now = "$&vod_next"
-    set vid = $vid_next
-  end
-  let vod_mv = $vod_now*1e3
-  let vid_uv = $vid*1e6
-  set vod_mv = "$&vod_mv"
-  echo "cmfb: output held at $vod_mv mV by $&vid_uv uV at the input"
-  if $target > 0
-    show n : vds vdss vgs ids > sat_high.txt
-  else
-    show n : vds vdss vgs ids > sat_low.txt
-  end
+  if $gain_swing > -100
+    set vid = 0
+    set vod_now = $vod_zero
+    set vid_step = 1e-4
+    set held = 1
+    repeat 5
+      let vid_next = $vid + $vid_step
+      if abs(vid_next) > 0.02
+        set held = 0
+        break
+      end
+      set vid_next = "$&vid_next"
+      alter Vip dc = $vid_next/2
+      alter Vin dc = -$vid_next/2
+      op
+      let vod_next = v(outp) - v(outn)
+      let vid_step = ($target - vod_next)*($vid_next - $vid)/(vod_next - $vod_now)
+      set vid_step = "$&vid_step"
+      set vod_now = "$&vod_next"
+      set vid = $vid_next
+    end
+    let vod_mv = $vod_now*1e3
+    let vid_uv = $vid*1e6
+    set vod_mv = "$&vod_mv"
+    echo "cmfb: output held at $vod_mv mV by $&vid_uv uV at the input"
+    if $target > 0
+      show n : vds vdss vgs ids > sat_high.txt
+    else
+      show n : vds vdss vgs ids > sat_low.txt
+    end
 
-  * Run the differential response around the swing end
-  ac dec 5 1 100
-  let gain_end = db((v(outp)[1] - v(outn)[1])/(v(epsp)[1] - v(epsn)[1]))
-  echo "cmfb: gain at $vod_mv mV is $&gain_end dB"
-  if gain_end < $gain_swing
-    set gain_swing = "$&gain_end"
+    * Run the differential response around the swing end
+    ac dec 5 1 100
+    let gain_end = db((v(outp)[1] - v(outn)[1])/(v(epsp)[1] - v(epsn)[1]))
+    echo "cmfb: gain at $vod_mv mV is $&gain_end dB"
+    if $held = 0
+      echo "cmfb: the search left the input range before it reached $target V"
+      let gain_end = -100
+    end
+    if gain_end < $gain_swing
+      set gain_swing = "$&gain_end"
+    end
   end
 end
 echo "dc_gain_swing_db = $gain_swing"
