@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = "rtl/self_test.sv"
 MODEL = "model/modulator_model.sv"
+RANDOM = "model/model_random.sv"
 BENCH = "benches/self_test_tb.sv"
 PARAMS = "tests/cases/model_params_typical.txt"
 OFFSETS = ("v_os_int", "v_os_q")
@@ -88,7 +89,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     # Check the inputs
-    for name in (LOGIC, MODEL, BENCH, PARAMS):
+    for name in (LOGIC, RANDOM, MODEL, BENCH, PARAMS):
         if not (ROOT / name).is_file():
             give_up(f"{name} is missing")
     params = zero_offsets(work)
@@ -97,7 +98,7 @@ def main():
     progress("pattern source")
     pattern_failures, pattern_checks = run_part(work, "pattern", 0, [LOGIC, BENCH], [])
     progress("model in test mode")
-    model_failures, model_checks = run_part(work, "model", 1, [LOGIC, MODEL, BENCH],
+    model_failures, model_checks = run_part(work, "model", 1, [LOGIC, RANDOM, MODEL, BENCH],
                                             [f"+params={params}", "+seed=1"])
 
     print(f"failures = {pattern_failures + model_failures}")

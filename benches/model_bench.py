@@ -17,7 +17,7 @@ AMPLITUDE = 0.3
 SIGNAL_HZ = 1e6
 SETTLE = 1024
 JITTER_PS = 10.0
-SEEDS = (1, 2, 3)
+SEEDS = tuple(range(1, 13))
 SEED = SEEDS[0]
 
 # self-test gain check
@@ -40,26 +40,29 @@ def main():
     print(f"rc_product = {params['rc_product']:.4f}")
     work = os.path.join(folder, "model")
 
-    # run a -6 dBFS sine with three noise seeds, clean and with clock jitter
-    # One seed's SNDR scatters by about 0.4 dB, so the powers of three runs are pooled.
+    # run a -6 dBFS sine with twelve noise seeds, clean and with clock jitter
+    # One seed's SNDR scatters by about 0.4 dB, so the powers of all runs are pooled.
     frequency = spectrum.coherent_frequency(SIGNAL_HZ)
     runs = {}
     for jitter in (0.0, JITTER_PS):
         runs[jitter] = []
+        print(f"model: -6 dBFS sine at {frequency:.6g} Hz, code {code}, {jitter:g} ps rms of clock jitter",
+              flush=True)
         for seed in SEEDS:
-            print(f"model: -6 dBFS sine at {frequency:.6g} Hz, code {code}, seed {seed}, "
-                  f"{jitter} ps rms of clock jitter", flush=True)
             bits = simulate(params_file, work, "sine", spectrum.POINTS, amplitude=AMPLITUDE, frequency=frequency,
                             trim=code, seed=seed, settle=SETTLE, jitter_ps=jitter, jitter_seed=seed)
-            if jitter == 0.0 and seed == SEEDS[0]:
+            if jitter == 0.0 and seed == SEED:
                 sine_bits = bits
             figures = spectrum.sndr(bits, frequency)
-            print(f"model: seed {seed} reads {figures['sndr_db']:.2f} dB", flush=True)
+            print(f"model: seed {seed} with {jitter:g} ps reads {figures['sndr_db']:.2f} dB", flush=True)
             runs[jitter].append(figures)
 
     clean = spectrum.pooled_sndr_db(runs[0.0])
     jittered = spectrum.pooled_sndr_db(runs[JITTER_PS])
+    each = [figures["sndr_db"] for figures in runs[0.0]]
     print(f"sndr_db = {clean:.2f}")
+    print(f"sndr_seed_min_db = {min(each):.2f}")
+    print(f"sndr_seed_max_db = {max(each):.2f}")
     print(f"signal_fs = {runs[0.0][0]['amplitude']:.4f}")
     print(f"sndr_jitter_db = {jittered:.2f}")
     print(f"jitter_loss_db = {clean - jittered:.2f}")

@@ -25,7 +25,6 @@ from measure.fits import (  # noqa: E402
     first_crossing,
     fit_output_impedance,
     interleaved,
-    linear_slope,
     next_bracket,
     output_limit,
     pick_code,
@@ -37,13 +36,23 @@ BANDWIDTH_HZ = 2e6
 CODES = range(8)
 GROUPS = ("rsc_lpf", "gmc_integrator", "offsets", "noise", "clocks")
 
+EPS_POINTS = 41
+EPS_SPAN = 50e-3
+OUT_POINTS = 49
+OUT_SPAN = 0.6
+
 NAMES = (
-    ["r_in", "r_tap", "r_short", "c_p"]
+    ["r_in", "r_tap", "r_short", "r_phi2"]
+    + [f"c_p_{code}" for code in CODES]
     + [f"c1_{code}" for code in CODES]
     + [f"c_t_{code}" for code in CODES]
-    + ["r_phi2", "gm", "r_o", "r_e"]
+    + ["r_e"]
     + [f"c_i_{code}" for code in CODES]
-    + ["c_out", "v_out_max", "v_os_int", "v_os_q", "noise_density"]
+    + ["c_out", "eps_span"]
+    + [f"i_eps_{k}" for k in range(EPS_POINTS)]
+    + ["out_span"]
+    + [f"i_out_{k}" for k in range(OUT_POINTS)]
+    + ["v_os_int", "v_os_q", "noise_density"]
     + ["t_clkq", "t_decision", "t_phi1_rise", "t_phi1_fall", "t_phi2_rise", "t_phi2_fall"]
 )
 
@@ -59,12 +68,13 @@ RANGES = {
     "c1": (100e-15, 400e-15),
     "c_t": (1e-15, 150e-15),
     "r_phi2": (50, 3e3),
-    "gm": (0.5e-3, 30e-3),
-    "r_o": (5e3, 10e6),
     "r_e": (0, 20e3),
     "c_i": (10e-15, 20e-12),
     "c_out": (10e-15, 10e-12),
-    "v_out_max": (0.05, 1.2),
+    "eps_span": (EPS_SPAN, EPS_SPAN),
+    "i_eps": (-5e-3, 5e-3),
+    "out_span": (OUT_SPAN, OUT_SPAN),
+    "i_out": (-5e-3, 5e-3),
     "v_os_int": (-20e-3, 20e-3),
     "v_os_q": (-40e-3, 40e-3),
     "noise_density": (5e-9, 200e-9),
@@ -76,6 +86,7 @@ RANGES = {
     "t_phi2_fall": (PERIOD, 2 * PERIOD),
 }
 
+TABLE = re.compile(r"^i_(eps|out)_\d+$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 
 
@@ -224,25 +235,54 @@ def measure_rsc_lpf(corner, code):
     figures = run_deck(
         corner, "rsc_eps", render("rsc_eps.sp", deck_values(corner, code, EPS_FREQUENCY="10e6"))
     )
-    result["c_p"] = agree("c_p", figure(figures, "c_p_p", "rsc_eps"), figure(figures, "c_p_n", "rsc_eps"), 0.02)
+    for k in CODES:
+        result[f"c_p_{k}"] = agree(
+            f"c_p_{k}", figure(figures, f"c_p_p_{k}", "rsc_eps"), figure(figures, f"c_p_n_{k}", "rsc_eps"), 0.02
+        )
     return result, {"r_phi2": r_phi2}
 
 
 # integrator
-def measure_gmc_integrator(corner, code):
-    result = {}
-    run_deck(corner, "gmc_dc", render("gmc_dc.sp", deck_values(corner, code, OUT="gmc_dc.dat")))
-    _, v_diff, i_diff = read_vectors(corner.path("gmc_dc.dat"), 2)
-    result["gm"] = linear_slope(v_diff, i_diff)
+def current_tables(corner, code):
+    """The integrator's output current against eps and against its own differential output."""
+    eps_step = 2 * EPS_SPAN / (EPS_POINTS - 1)
+    out_step = 2 * OUT_SPAN / (OUT_POINTS - 1)
+    values = deck_values(corner, code, PREFIX="gmc_dc", EPS_SPAN=EPS_SPAN + eps_step, EPS_STEP=eps_step,
+                         OUT_SPAN=OUT_SPAN + out_step, OUT_STEP=out_step)
+    figures = run_deck(corner, "gmc_dc", render("gmc_dc.sp", values))
+    balance = figure(figures, "balance_v", "gmc_dc")
 
-    test_current = 0.1e-6
+    # currents relative to the balance, where the table is zero
+    _, v_eps, i_eps = read_vectors(corner.path("gmc_dc_eps.dat"), 2)
+    grid = np.linspace(-EPS_SPAN, EPS_SPAN, EPS_POINTS)
+    eps_table = np.interp(balance + grid, v_eps, i_eps) - np.interp(balance, v_eps, i_eps)
+    _, v_out, i_out = read_vectors(corner.path("gmc_dc_out.dat"), 2)
+    grid = np.linspace(-OUT_SPAN, OUT_SPAN, OUT_POINTS)
+    out_table = np.interp(grid, v_out, i_out) - np.interp(0.0, v_out, i_out)
+    if np.any(np.diff(eps_table) <= 0) or np.any(np.diff(out_table) >= 0):
+        raise MeasureError("gmc_dc: the current tables are not monotonic")
+
+    # small-signal figures at the balance, for the checks and the log
+    middle = EPS_POINTS // 2
+    gm = (eps_table[middle + 1] - eps_table[middle - 1]) / (2 * eps_step)
+    middle = OUT_POINTS // 2
+    r_o = -2 * out_step / (out_table[middle + 1] - out_table[middle - 1])
+    result = {"eps_span": EPS_SPAN, "out_span": OUT_SPAN}
+    result.update({f"i_eps_{k}": value for k, value in enumerate(eps_table)})
+    result.update({f"i_out_{k}": value for k, value in enumerate(out_table)})
+    return result, gm, r_o
+
+
+def measure_gmc_integrator(corner, code):
+    result, gm, r_o = current_tables(corner, code)
+    print(f"model_params: gm {gm * 1e3:.4f} mS, r_o {r_o / 1e3:.2f} kohm at the balance")
+
     values = deck_values(
         corner,
         code,
         PREFIX="gmc",
         SPAN=3e-3,
         STEP=10e-6,
-        TEST_CURRENT=test_current,
         POINTS=10,
         F_START=1e4,
         F_STOP=3e9,
@@ -254,16 +294,10 @@ def measure_gmc_integrator(corner, code):
     vin, vod, vcm_out = read_vectors(corner.path("gmc_transfer.dat"), 2)
     if abs(np.interp(first_crossing(vin, vod), vin, vcm_out) - 0.35) > 0.1:
         raise MeasureError("gmc_transfer: the output common mode is lost at the balance")
-    gain, result["v_out_max"] = output_limit(vin, vod)
-
-    # DC output resistance of one side
-    current, vod = read_vectors(corner.path("gmc_resistance.dat"), 1)
-    result["r_o"] = linear_slope(current, vod) / 2
+    gain, _ = output_limit(vin, vod)
     print(f"model_params: balance {balance * 1e3:.4f} mV, DC gain {20 * math.log10(gain):.2f} dB")
-    if abs(result["gm"] * result["r_o"] / gain - 1) > 0.15:
-        raise MeasureError(
-            f"gm*r_o = {result['gm'] * result['r_o']:.1f} disagrees with the swept gain {gain:.1f}"
-        )
+    if abs(gm * r_o / gain - 1) > 0.15:
+        raise MeasureError(f"gm*r_o = {gm * r_o:.1f} from the tables disagrees with the swept gain {gain:.1f}")
 
     # output impedance at every code
     fits = {}
@@ -397,7 +431,7 @@ MEASURES = {
 
 
 def check_range(name, value):
-    key = re.sub(r"_\d$", "", name)
+    key = re.sub(r"_\d+$", "", name)
     low, high = RANGES[key]
     if not math.isfinite(value) or not low <= value <= high:
         raise MeasureError(f"{name} = {value:.4e} lies outside {low:.3g} to {high:.3g}")
@@ -433,7 +467,8 @@ def extract(workdir, groups=None, code=None):
             values["c_out"] = extra["fits"][code]["c_out"]
         for name in sorted(values, key=NAMES.index):
             check_range(name, values[name])
-            print(f"{name} = {values[name]:.6g}", flush=True)
+            if not TABLE.match(name):
+                print(f"{name} = {values[name]:.6g}", flush=True)
         parameters.update(values)
         print(f"model_params: group {group} took {time.time() - start:.1f} s", flush=True)
     parameters["code"] = code

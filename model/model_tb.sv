@@ -3,6 +3,8 @@
 
 module model_tb;
 
+  import model_random::*;
+
   localparam real PERIOD = 3.90625;
   localparam real FS_HZ = 256e6;
   localparam real PI = 3.141592653589793;
@@ -91,15 +93,27 @@ module model_tb;
   end
 
   // clock with edge jitter
+  // Edges are placed on whole femtoseconds, so that every simulator rounds them alike. The time
+  // is copied to a real first, because Verilator reads $realtime as $time inside an integer
+  // expression.
   initial begin
-    real rise_ns, fall_ns, sigma_ns;
+    real sigma_fs, rise_draw, fall_draw, now_ns;
+    longint rise_fs, fall_fs, now_fs;
+    longint unsigned jitter_state;
     wait (configured);
-    sigma_ns = jitter_ps * 1e-3;
+    sigma_fs = jitter_ps * 1e3;
+    jitter_state = seeded(jitter_seed + 64'h4A17_0000_0000);
     for (longint period = 1;; period++) begin
-      rise_ns = period * PERIOD + sigma_ns * $dist_normal(jitter_seed, 0, 1000000) * 1e-6;
-      fall_ns = (period + 0.5) * PERIOD + sigma_ns * $dist_normal(jitter_seed, 0, 1000000) * 1e-6;
-      #(rise_ns - $realtime) clk = 1'b1;
-      #(fall_ns - $realtime) clk = 1'b0;
+      gaussian(jitter_state, rise_draw);
+      gaussian(jitter_state, fall_draw);
+      rise_fs = longint'(period * PERIOD * 1e6 + sigma_fs * rise_draw);
+      fall_fs = longint'((period + 0.5) * PERIOD * 1e6 + sigma_fs * fall_draw);
+      now_ns = $realtime;
+      now_fs = longint'(now_ns * 1e6);
+      #((rise_fs - now_fs) * 1e-6) clk = 1'b1;
+      now_ns = $realtime;
+      now_fs = longint'(now_ns * 1e6);
+      #((fall_fs - now_fs) * 1e-6) clk = 1'b0;
     end
   end
 

@@ -3,7 +3,8 @@
 
 module modulator_model #(
     parameter real SOURCE_RESISTANCE = 50.0,
-    parameter real SAMPLE_STEP = 3.90625 / 16
+    parameter real SAMPLE_STEP = 3.90625 / 16,
+    parameter real CLOCK_PERIOD = 3.90625
 ) (
     input  real        INP,
     input  real        INN,
@@ -17,16 +18,11 @@ module modulator_model #(
     output logic       PASS
 );
 
-  // parameter file names
-  localparam integer NAMES = 43;
-  string name_list [0:NAMES-1] = '{
-      "r_in", "r_tap", "r_short", "c_p",
-      "c1_0", "c1_1", "c1_2", "c1_3", "c1_4", "c1_5", "c1_6", "c1_7",
-      "c_t_0", "c_t_1", "c_t_2", "c_t_3", "c_t_4", "c_t_5", "c_t_6", "c_t_7",
-      "r_phi2", "gm", "r_o", "r_e",
-      "c_i_0", "c_i_1", "c_i_2", "c_i_3", "c_i_4", "c_i_5", "c_i_6", "c_i_7",
-      "c_out", "v_out_max", "v_os_int", "v_os_q", "noise_density",
-      "t_clkq", "t_decision", "t_phi1_rise", "t_phi1_fall", "t_phi2_rise", "t_phi2_fall"};
+  import model_random::*;
+
+  // integrator tables
+  localparam integer EPS_POINTS = 41;
+  localparam integer OUT_POINTS = 49;
 
   // event kinds
   localparam integer CLKQ_EVENT = 0;
@@ -36,71 +32,137 @@ module modulator_model #(
   localparam integer PHI2_FALL = 4;
   localparam integer QUEUE_SIZE = 32;
 
-  real setting [0:NAMES-1];
-  integer seen [0:NAMES-1];
+  // parameter file
+  string names[$];
+  real settings[$];
+  integer lines[$];
+  string words[$];
 
-  real r_in, r_tap, r_short, c_p, r_phi2, gm, r_o, r_e, c_out, v_out_max;
+  real r_in, r_tap, r_short, r_phi2, r_e, c_out, eps_span, out_span;
   real v_os_int, v_os_q, noise_density;
   real t_clkq, t_decision, t_phi1_rise, t_phi1_fall, t_phi2_rise, t_phi2_fall;
+  real c_p_code [0:7];
   real c1_code [0:7];
   real c_t_code [0:7];
   real c_i_code [0:7];
-  real c1, c_t, c_i;
+  real i_eps [0:EPS_POINTS-1];
+  real i_out [0:OUT_POINTS-1];
   bit loaded = 0;
+
+  // capacitances and time constants of the code in use
+  real c_p, c1, c_t, c_i, c_plate;
+  real tau_input, tau_test, tau_share, tau_emitter;
+  real decay_input, decay_test, decay_share, decay_emitter;
+  logic [2:0] trim_built;
 
   // differential state
   // The halves are mirror images, so only their difference is kept. VCM sets the common mode
   // alone, which the loop ignores, and the test switches hold eps at VCM, a difference of zero.
   real eps, plate, output_node, integrated;
-  real t_state, u_state;
+  real t_state, step_s;
+  longint grid_index;
+  bit on_grid;
   bit phi2_on, test_on;
-  logic [2:0] trim_built;
   bit decision;
-
-  // modes of the four configurations (phi2 on or off, test on or off)
-  real sample_step_s;
-  real lambda [0:15];
-  real modes [0:63];
-  real inverse [0:63];
-  real beta [0:15];
-  real gamma [0:15];
-  real step_decay [0:15];
-  real step_first [0:15];
-  real step_second [0:15];
-
-  // modes of the configuration in use, held apart for speed
-  real m00, m01, m02, m03, m10, m11, m12, m13, m20, m21, m22, m23, m30, m31, m32, m33;
-  real w00, w01, w02, w03, w10, w11, w12, w13, w20, w21, w22, w23, w30, w31, w32, w33;
-  real l0, l1, l2, l3, b0, b1, b2, b3, g0, g1, g2, g3;
-  real d0, d1, d2, d3, f0, f1, f2, f3, s0, s1, s2, s3;
 
   // event queue, ordered by time
   real queue_time [0:QUEUE_SIZE-1];
   integer queue_kind [0:QUEUE_SIZE-1];
   integer queue_count = 0;
 
-  // input and noise, linear between samples on a fixed grid
+  // input and noise on the sample grid
   real signal_before, signal_after;
   longint unsigned random_state;
-  real spare;
-  bit spare_ready = 0;
   real noise_sigma, noise_before, noise_after, tick_before, tick_after;
 
+  // list the parameter names
+  task automatic name_parameters();
+    names.delete();
+    names.push_back("r_in");
+    names.push_back("r_tap");
+    names.push_back("r_short");
+    names.push_back("r_phi2");
+    for (int k = 0; k < 8; k++) names.push_back($sformatf("c_p_%0d", k));
+    for (int k = 0; k < 8; k++) names.push_back($sformatf("c1_%0d", k));
+    for (int k = 0; k < 8; k++) names.push_back($sformatf("c_t_%0d", k));
+    names.push_back("r_e");
+    for (int k = 0; k < 8; k++) names.push_back($sformatf("c_i_%0d", k));
+    names.push_back("c_out");
+    names.push_back("eps_span");
+    for (int k = 0; k < EPS_POINTS; k++) names.push_back($sformatf("i_eps_%0d", k));
+    names.push_back("out_span");
+    for (int k = 0; k < OUT_POINTS; k++) names.push_back($sformatf("i_out_%0d", k));
+    names.push_back("v_os_int");
+    names.push_back("v_os_q");
+    names.push_back("noise_density");
+    names.push_back("t_clkq");
+    names.push_back("t_decision");
+    names.push_back("t_phi1_rise");
+    names.push_back("t_phi1_fall");
+    names.push_back("t_phi2_rise");
+    names.push_back("t_phi2_fall");
+    settings.delete();
+    lines.delete();
+    foreach (names[i]) begin
+      settings.push_back(0.0);
+      lines.push_back(0);
+    end
+  endtask
+
   function automatic real value_of(input string name);
-    for (int i = 0; i < NAMES; i++) if (name_list[i] == name) return setting[i];
+    foreach (names[i]) if (names[i] == name) return settings[i];
     $fatal(1, "modulator_model: no parameter %s", name);
+    return 0.0;
+  endfunction
+
+  function automatic bit is_digit(input byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // check a decimal number, such as -1.5e-3
+  function automatic bit is_number(input string text);
+    int position, digits;
+    position = 0;
+    digits = 0;
+    if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+    while (position < text.len() && is_digit(text[position])) begin
+      position++;
+      digits++;
+    end
+    if (position < text.len() && text[position] == ".") begin
+      position++;
+      while (position < text.len() && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+      position++;
+      if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+      digits = 0;
+      while (position < text.len() && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+      if (digits == 0) return 0;
+    end
+    return position == text.len();
   endfunction
 
   // read the parameter file
+  // Words are split by hand because $sscanf counts unfilled conversions differently in Icarus
+  // and Verilator.
   task automatic load_parameters();
-    string path, line, name, text, extra;
-    integer fd, status, fields, index, number;
+    string path, line;
+    integer fd, status, index, number, start;
     real value;
+    byte character;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "modulator_model: no +params=FILE given");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "modulator_model: cannot open %s", path);
-    for (int i = 0; i < NAMES; i++) seen[i] = 0;
+    name_parameters();
 
     number = 0;
     while (!$feof(fd)) begin
@@ -109,54 +171,55 @@ module modulator_model #(
       if (status == 0) break;
       number++;
 
-      // drop the comment
-      for (int i = 0; i < line.len(); i++) begin
-        if (line[i] == "#") begin
-          line = line.substr(0, i - 1);
-          break;
+      // split the words before any comment
+      words.delete();
+      start = -1;
+      for (int i = 0; i <= line.len(); i++) begin
+        character = (i < line.len()) ? line[i] : " ";
+        if (character == "#") character = " ";
+        if (character == " " || character == "\t" || character == "\n" || character == 8'd13) begin
+          if (start >= 0) words.push_back(line.substr(start, i - 1));
+          start = -1;
+          if (i < line.len() && line[i] == "#") break;
+        end else if (start < 0) begin
+          start = i;
         end
       end
+      if (words.size() == 0) continue;
+      if (words.size() != 2) $fatal(1, "modulator_model: %s:%0d: expected 'name value': %s", path, number, line);
 
-      name = "";
-      text = "";
-      extra = "";
-      fields = $sscanf(line, "%s %s %s", name, text, extra);
-      if (fields <= 0 || name == "") continue;
-      if (fields != 2) $fatal(1, "modulator_model: %s:%0d: expected 'name value': %s", path, number, line);
-
-      extra = "";
-      if ($sscanf(text, "%g%s", value, extra) != 1 || extra != "")
-        $fatal(1, "modulator_model: %s:%0d: not a number: %s", path, number, text);
+      if (!is_number(words[1])) $fatal(1, "modulator_model: %s:%0d: not a number: %s", path, number, words[1]);
+      value = words[1].atoreal();
       if (value != value || value - value != 0.0)
-        $fatal(1, "modulator_model: %s:%0d: not a finite number: %s", path, number, text);
+        $fatal(1, "modulator_model: %s:%0d: not a finite number: %s", path, number, words[1]);
 
       index = -1;
-      for (int i = 0; i < NAMES; i++) if (name_list[i] == name) index = i;
-      if (index < 0) $fatal(1, "modulator_model: %s:%0d: unknown name %s", path, number, name);
-      if (seen[index] != 0) $fatal(1, "modulator_model: %s:%0d: %s given twice", path, number, name);
-      seen[index] = number;
-      setting[index] = value;
+      foreach (names[i]) if (names[i] == words[0]) index = i;
+      if (index < 0) $fatal(1, "modulator_model: %s:%0d: unknown name %s", path, number, words[0]);
+      if (lines[index] != 0) $fatal(1, "modulator_model: %s:%0d: %s given twice", path, number, words[0]);
+      lines[index] = number;
+      settings[index] = value;
     end
     $fclose(fd);
 
-    for (int i = 0; i < NAMES; i++)
-      if (seen[i] == 0) $fatal(1, "modulator_model: %s: %s is missing", path, name_list[i]);
+    foreach (names[i]) if (lines[i] == 0) $fatal(1, "modulator_model: %s: %s is missing", path, names[i]);
 
     r_in = value_of("r_in");
     r_tap = value_of("r_tap");
     r_short = value_of("r_short");
-    c_p = value_of("c_p");
+    r_phi2 = value_of("r_phi2");
     for (int k = 0; k < 8; k++) begin
+      c_p_code[k] = value_of($sformatf("c_p_%0d", k));
       c1_code[k] = value_of($sformatf("c1_%0d", k));
       c_t_code[k] = value_of($sformatf("c_t_%0d", k));
       c_i_code[k] = value_of($sformatf("c_i_%0d", k));
     end
-    r_phi2 = value_of("r_phi2");
-    gm = value_of("gm");
-    r_o = value_of("r_o");
     r_e = value_of("r_e");
     c_out = value_of("c_out");
-    v_out_max = value_of("v_out_max");
+    eps_span = value_of("eps_span");
+    for (int k = 0; k < EPS_POINTS; k++) i_eps[k] = value_of($sformatf("i_eps_%0d", k));
+    out_span = value_of("out_span");
+    for (int k = 0; k < OUT_POINTS; k++) i_out[k] = value_of($sformatf("i_out_%0d", k));
     v_os_int = value_of("v_os_int");
     v_os_q = value_of("v_os_q");
     noise_density = value_of("noise_density");
@@ -168,13 +231,17 @@ module modulator_model #(
     t_phi2_fall = value_of("t_phi2_fall");
 
     // check ranges and phase order
-    if (r_in <= 0 || r_tap <= 0 || r_tap >= r_in || r_short < 0 || c_p <= 0 || r_phi2 <= 0)
+    if (r_in <= 0 || r_tap <= 0 || r_tap >= r_in || r_short < 0 || r_phi2 <= 0)
       $fatal(1, "modulator_model: %s: front-end values out of range", path);
-    if (gm <= 0 || r_o <= 0 || r_e < 0 || c_out <= 0 || v_out_max <= 0 || noise_density < 0)
+    if (r_e < 0 || c_out <= 0 || eps_span <= 0 || out_span <= 0 || noise_density < 0)
       $fatal(1, "modulator_model: %s: integrator values out of range", path);
     for (int k = 0; k < 8; k++)
-      if (c1_code[k] <= 0 || c_t_code[k] < 0 || c_i_code[k] <= 0)
+      if (c_p_code[k] <= 0 || c1_code[k] <= 0 || c_t_code[k] < 0 || c_i_code[k] <= 0)
         $fatal(1, "modulator_model: %s: capacitance of code %0d out of range", path, k);
+    for (int k = 1; k < EPS_POINTS; k++)
+      if (i_eps[k] <= i_eps[k - 1]) $fatal(1, "modulator_model: %s: i_eps does not rise with eps", path);
+    for (int k = 1; k < OUT_POINTS; k++)
+      if (i_out[k] >= i_out[k - 1]) $fatal(1, "modulator_model: %s: i_out does not fall with the output", path);
     if (t_decision <= 0 || !(t_phi1_rise < t_phi1_fall && t_phi1_fall < t_phi2_rise
                              && t_phi2_rise < t_phi2_fall))
       $fatal(1, "modulator_model: %s: clock phases out of order", path);
@@ -186,202 +253,42 @@ module modulator_model #(
              path, SAMPLE_STEP);
   endtask
 
-  function real magnitude(input real value);
-    return value < 0.0 ? -value : value;
+  // decay of a time constant over a span, zero for a time constant of zero
+  function automatic real decay(input real span, input real tau);
+    return (tau > 0.0) ? $exp(-span / tau) : 0.0;
   endfunction
-
-  // eigenvalues and eigenvectors of a 2x2 block
-  task automatic eigen_pair(input real a, input real b, input real c, input real d,
-                            output real lambda0, output real v00, output real v01,
-                            output real lambda1, output real v10, output real v11);
-    real mean, root;
-    if (b == 0.0 && c == 0.0) begin
-      lambda0 = a;
-      v00 = 1.0;
-      v01 = 0.0;
-      lambda1 = d;
-      v10 = 0.0;
-      v11 = 1.0;
-    end else begin
-      // Take the small eigenvalue from the determinant to avoid cancellation.
-      mean = 0.5 * (a + d);
-      root = $sqrt(0.25 * (a - d) * (a - d) + b * c);
-      lambda1 = mean < 0 ? mean - root : mean + root;
-      lambda0 = (a * d - b * c) / lambda1;
-      if (b != 0.0) begin
-        v00 = b;
-        v01 = lambda0 - a;
-        v10 = b;
-        v11 = lambda1 - a;
-      end else begin
-        v00 = lambda0 - d;
-        v01 = c;
-        v10 = lambda1 - d;
-        v11 = c;
-      end
-    end
-  endtask
-
-  // diagonalize one configuration
-  task automatic build_configuration(input integer index);
-    real resistance, plate, a11, a12, a21, a22, a31, a33, a34, a43, a44, drive;
-    real lf0, lf1, lm0, lm1, p00, p01, p10, p11, r00, r01, r10, r11;
-    real rhs, det, scale, pivot, factor, swap, decay, first, second;
-    real m [0:15];
-    real w [0:15];
-    real bu [0:3];
-    real bc [0:3];
-    integer base, best;
-    bit phi2, test;
-
-    phi2 = index[0];
-    test = index[1];
-    base = 16 * index;
-
-    // front end
-    resistance = test ? r_tap + r_short : r_in + SOURCE_RESISTANCE;
-    plate = c1 + c_t;
-    a11 = -1.0 / (resistance * c_p);
-    a12 = 0.0;
-    a21 = 0.0;
-    a22 = 0.0;
-    if (phi2) begin
-      a11 = a11 - 1.0 / (r_phi2 * c_p);
-      a12 = 1.0 / (r_phi2 * c_p);
-      a21 = 1.0 / (r_phi2 * plate);
-      a22 = -1.0 / (r_phi2 * plate);
-    end
-
-    // integrator, with C_I folded into the output node when R_E is zero
-    if (r_e > 0) begin
-      a31 = gm / c_out;
-      a33 = -(1.0 / r_o + 1.0 / r_e) / c_out;
-      a34 = 1.0 / (r_e * c_out);
-      a43 = 1.0 / (r_e * c_i);
-      a44 = -1.0 / (r_e * c_i);
-    end else begin
-      a31 = gm / (c_i + c_out);
-      a33 = -1.0 / (r_o * (c_i + c_out));
-      a34 = 0.0;
-      a43 = 0.0;
-      a44 = 0.0;
-    end
-
-    bu = '{1.0 / (resistance * c_p), 0.0, 0.0, 0.0};
-    bc = '{0.0, 0.0, -a31 * v_os_int, 0.0};
-
-    // modes of each block
-    eigen_pair(a11, a12, a21, a22, lf0, p00, p01, lf1, p10, p11);
-    eigen_pair(a33, a34, a43, a44, lm0, r00, r01, lm1, r10, r11);
-    lambda[4 * index + 0] = lf0;
-    lambda[4 * index + 1] = lf1;
-    lambda[4 * index + 2] = lm0;
-    lambda[4 * index + 3] = lm1;
-
-    // extend the front-end modes into the integrator, which eps drives
-    for (int k = 0; k < 16; k++) m[k] = 0.0;
-    m[0] = p00;
-    m[4] = p01;
-    m[1] = p10;
-    m[5] = p11;
-    m[10] = r00;
-    m[14] = r01;
-    m[11] = r10;
-    m[15] = r11;
-    for (int j = 0; j < 2; j++) begin
-      rhs = a31 * (j == 0 ? p00 : p10);
-      if (rhs != 0.0) begin
-        scale = (j == 0 ? lf0 : lf1);
-        det = (scale - a33) * (scale - a44) - a34 * a43;
-        if (magnitude(det) < 1e-12 * (scale * scale + a33 * a33 + a44 * a44))
-          $fatal(1, "modulator_model: a front-end pole coincides with an integrator pole");
-        m[8 + j] = (scale - a44) * rhs / det;
-        m[12 + j] = a43 * rhs / det;
-      end
-    end
-
-    for (int k = 0; k < 16; k++) modes[base + k] = m[k];
-
-    // invert the mode matrix
-    for (int k = 0; k < 16; k++) w[k] = (k % 5 == 0) ? 1.0 : 0.0;
-    for (int column = 0; column < 4; column++) begin
-      best = column;
-      for (int row = column + 1; row < 4; row++)
-        if (magnitude(m[4 * row + column]) > magnitude(m[4 * best + column])) best = row;
-      if (magnitude(m[4 * best + column]) == 0.0) $fatal(1, "modulator_model: singular mode matrix");
-      for (int k = 0; k < 4; k++) begin
-        swap = m[4 * column + k];
-        m[4 * column + k] = m[4 * best + k];
-        m[4 * best + k] = swap;
-        swap = w[4 * column + k];
-        w[4 * column + k] = w[4 * best + k];
-        w[4 * best + k] = swap;
-      end
-      pivot = m[4 * column + column];
-      for (int k = 0; k < 4; k++) begin
-        m[4 * column + k] = m[4 * column + k] / pivot;
-        w[4 * column + k] = w[4 * column + k] / pivot;
-      end
-      for (int row = 0; row < 4; row++) begin
-        if (row != column) begin
-          factor = m[4 * row + column];
-          for (int k = 0; k < 4; k++) begin
-            m[4 * row + k] = m[4 * row + k] - factor * m[4 * column + k];
-            w[4 * row + k] = w[4 * row + k] - factor * w[4 * column + k];
-          end
-        end
-      end
-    end
-
-    // store the inverse and the projected inputs
-    for (int k = 0; k < 16; k++) inverse[base + k] = w[k];
-    for (int i = 0; i < 4; i++) begin
-      step_factors(lambda[4 * index + i], sample_step_s, decay, first, second);
-      step_decay[4 * index + i] = decay;
-      step_first[4 * index + i] = first;
-      step_second[4 * index + i] = second;
-    end
-    for (int i = 0; i < 4; i++) begin
-      beta[4 * index + i] = 0.0;
-      gamma[4 * index + i] = 0.0;
-      for (int k = 0; k < 4; k++) begin
-        beta[4 * index + i] = beta[4 * index + i] + w[4 * i + k] * bu[k];
-        gamma[4 * index + i] = gamma[4 * index + i] + w[4 * i + k] * bc[k];
-      end
-    end
-  endtask
 
   // select the trim code
   task automatic apply_trim();
     if ($isunknown(TRIM)) $fatal(1, "modulator_model: TRIM is unknown at %t", $realtime);
+    c_p = c_p_code[TRIM];
     c1 = c1_code[TRIM];
     c_t = c_t_code[TRIM];
     c_i = c_i_code[TRIM];
-    for (int index = 0; index < 4; index++) build_configuration(index);
+    c_plate = c1 + c_t;
+    tau_input = (r_in + SOURCE_RESISTANCE) * c_p;
+    tau_test = (r_tap + r_short) * c_p;
+    tau_share = r_phi2 * c_p * c_plate / (c_p + c_plate);
+    tau_emitter = r_e * c_out * c_i / (c_out + c_i);
+    decay_input = decay(step_s, tau_input);
+    decay_test = decay(step_s, tau_test);
+    decay_share = decay(step_s, tau_share);
+    decay_emitter = decay(step_s, tau_emitter);
     trim_built = TRIM;
-    select_configuration();
   endtask
 
-  // Gaussian samples from a seeded xorshift generator
-  function real uniform();
-    random_state = random_state ^ (random_state >> 12);
-    random_state = random_state ^ (random_state << 25);
-    random_state = random_state ^ (random_state >> 27);
-    return (real'((random_state * 64'h2545F4914F6CDD1D) >> 11) + 1.0) / 9007199254740992.0;
-  endfunction
-
-  // Box-Muller gives two samples a draw; keep the second for the next call.
-  function real gaussian();
-    real radius, angle;
-    if (spare_ready) begin
-      spare_ready = 0;
-      return spare;
-    end
-    radius = $sqrt(-2.0 * $ln(uniform()));
-    angle = 6.283185307179586 * uniform();
-    spare = radius * $sin(angle);
-    spare_ready = 1;
-    return radius * $cos(angle);
+  // piecewise-linear table on an even grid from -span to +span, extended by its end segments
+  function automatic real table_value(input real x, input real span, input integer count, input bit output_table);
+    real position, fraction, low, high;
+    integer index;
+    position = (x + span) / (2.0 * span) * (count - 1);
+    index = $rtoi($floor(position));
+    if (index < 0) index = 0;
+    if (index > count - 2) index = count - 2;
+    fraction = position - index;
+    low = output_table ? i_out[index] : i_eps[index];
+    high = output_table ? i_out[index + 1] : i_eps[index + 1];
+    return low + (high - low) * fraction;
   endfunction
 
   // differential input at the front end
@@ -389,99 +296,81 @@ module modulator_model #(
   // step later. Reading them at the clock's own events would sample the input in step with the
   // clock and alias a tone near fs into the band.
   // Test mode cuts the pins off eps, so only the noise reaches it through the tap.
-  function real input_at(input real time_s);
+  function automatic real input_at(input real time_s);
     real fraction;
     fraction = (time_s - tick_before) / (tick_after - tick_before);
     if (test_on) return noise_before + (noise_after - noise_before) * fraction;
     return signal_before + noise_before + (signal_after - signal_before + noise_after - noise_before) * fraction;
   endfunction
 
-  // decay and input weights of one mode over a step
-  // The weights carry the step: the input's mean and its slope over the step.
-  task automatic step_factors(input real rate, input real step, output real decay,
-                              output real first, output real second);
-    real lh;
-    lh = rate * step;
-    if (magnitude(lh) < 1e-4) begin
-      first = 1.0 + lh / 2.0 + lh * lh / 6.0;
-      second = 0.5 + lh / 6.0 + lh * lh / 24.0;
-      decay = 1.0 + lh * first;
+  // one integration step of the state equations
+  // The linear parts settle exactly over the step. The integrator's current follows eps as a ramp
+  // over the step, and its output's own current is taken at the start, since it moves slowly.
+  task automatic integrate(input real span, input bit full);
+    real drive, eps_before, eps_mean, gap, share, load, start, finish, mean, total, across, lag;
+    real fall_input, fall_share, fall_emitter;
+
+    if (full) begin
+      fall_input = test_on ? decay_test : decay_input;
+      fall_share = decay_share;
+      fall_emitter = decay_emitter;
     end else begin
-      decay = $exp(lh);
-      first = (decay - 1.0) / lh;
-      second = (decay - 1.0 - lh) / (lh * lh);
+      fall_input = decay(span, test_on ? tau_test : tau_input);
+      fall_share = phi2_on ? decay(span, tau_share) : 1.0;
+      fall_emitter = decay(span, tau_emitter);
     end
-    first = first * step;
-    second = second * step;
-  endtask
+    drive = input_at(t_state + 0.5 * span);
+    eps_before = eps;
 
-  // copy out the configuration in use
-  task select_configuration();
-    integer base;
-    base = 2 * test_on + phi2_on;
-    m00 = modes[16 * base + 0]; m01 = modes[16 * base + 1]; m02 = modes[16 * base + 2]; m03 = modes[16 * base + 3];
-    m10 = modes[16 * base + 4]; m11 = modes[16 * base + 5]; m12 = modes[16 * base + 6]; m13 = modes[16 * base + 7];
-    m20 = modes[16 * base + 8]; m21 = modes[16 * base + 9]; m22 = modes[16 * base + 10]; m23 = modes[16 * base + 11];
-    m30 = modes[16 * base + 12]; m31 = modes[16 * base + 13]; m32 = modes[16 * base + 14]; m33 = modes[16 * base + 15];
-    w00 = inverse[16 * base + 0]; w01 = inverse[16 * base + 1]; w02 = inverse[16 * base + 2]; w03 = inverse[16 * base + 3];
-    w10 = inverse[16 * base + 4]; w11 = inverse[16 * base + 5]; w12 = inverse[16 * base + 6]; w13 = inverse[16 * base + 7];
-    w20 = inverse[16 * base + 8]; w21 = inverse[16 * base + 9]; w22 = inverse[16 * base + 10]; w23 = inverse[16 * base + 11];
-    w30 = inverse[16 * base + 12]; w31 = inverse[16 * base + 13]; w32 = inverse[16 * base + 14]; w33 = inverse[16 * base + 15];
-    l0 = lambda[4 * base + 0]; l1 = lambda[4 * base + 1]; l2 = lambda[4 * base + 2]; l3 = lambda[4 * base + 3];
-    b0 = beta[4 * base + 0]; b1 = beta[4 * base + 1]; b2 = beta[4 * base + 2]; b3 = beta[4 * base + 3];
-    g0 = gamma[4 * base + 0]; g1 = gamma[4 * base + 1]; g2 = gamma[4 * base + 2]; g3 = gamma[4 * base + 3];
-    d0 = step_decay[4 * base + 0]; d1 = step_decay[4 * base + 1]; d2 = step_decay[4 * base + 2]; d3 = step_decay[4 * base + 3];
-    f0 = step_first[4 * base + 0]; f1 = step_first[4 * base + 1]; f2 = step_first[4 * base + 2]; f3 = step_first[4 * base + 3];
-    s0 = step_second[4 * base + 0]; s1 = step_second[4 * base + 1]; s2 = step_second[4 * base + 2]; s3 = step_second[4 * base + 3];
-  endtask
+    // C_P dε/dt = (v_in - ε) / R_in
+    eps = drive + (eps - drive) * fall_input;
+    eps_mean = 0.5 * (eps_before + eps);
 
-  // integrate exactly to a time, with the input linear over the step
-  task advance(input real time_s);
-    real step, u1, slope, z0, z1, z2, z3;
-    real e0, e1, e2, e3, p0, p1, p2, p3, q0, q1, q2, q3;
-
-    step = time_s - t_state;
-    if (step <= 0.0) return;
-    u1 = input_at(time_s);
-    slope = u1 - u_state;
-
-    if (step - sample_step_s < 1e-21 && sample_step_s - step < 1e-21) begin
-      e0 = d0; e1 = d1; e2 = d2; e3 = d3;
-      p0 = f0; p1 = f1; p2 = f2; p3 = f3;
-      q0 = s0; q1 = s1; q2 = s2; q3 = s3;
-    end else begin
-      step_factors(l0, step, e0, p0, q0);
-      step_factors(l1, step, e1, p1, q1);
-      step_factors(l2, step, e2, p2, q2);
-      step_factors(l3, step, e3, p3, q3);
+    // phi2 shares charge between eps and the top plate of C1 as 1 - e^(-t/τ)
+    // The mean over the step follows the exponential, because τ is close to one step.
+    if (phi2_on) begin
+      gap = eps - plate;
+      share = gap * (1.0 - fall_share);
+      eps = eps - share * c_plate / (c_p + c_plate);
+      plate = plate + share * c_p / (c_p + c_plate);
+      eps_mean = eps_mean - (gap - gap * tau_share * (1.0 - fall_share) / span) * c_plate / (c_p + c_plate);
     end
 
-    z0 = w00 * eps + w01 * plate + w02 * output_node + w03 * integrated;
-    z1 = w10 * eps + w11 * plate + w12 * output_node + w13 * integrated;
-    z2 = w20 * eps + w21 * plate + w22 * output_node + w23 * integrated;
-    z3 = w30 * eps + w31 * plate + w32 * output_node + w33 * integrated;
-    z0 = e0 * z0 + (b0 * u_state + g0) * p0 + b0 * slope * q0;
-    z1 = e1 * z1 + (b1 * u_state + g1) * p1 + b1 * slope * q1;
-    z2 = e2 * z2 + (b2 * u_state + g2) * p2 + b2 * slope * q2;
-    z3 = e3 * z3 + (b3 * u_state + g3) * p3 + b3 * slope * q3;
-    eps = m00 * z0 + m01 * z1 + m02 * z2 + m03 * z3;
-    plate = m10 * z0 + m11 * z1 + m12 * z2 + m13 * z3;
-    output_node = m20 * z0 + m21 * z1 + m22 * z2 + m23 * z3;
-    integrated = m30 * z0 + m31 * z1 + m32 * z2 + m33 * z3;
+    // integrator current from eps at the start, the mean and the end, and from its output
+    load = table_value(output_node, out_span, OUT_POINTS, 1);
+    start = table_value(eps_before - v_os_int, eps_span, EPS_POINTS, 0) + load;
+    mean = table_value(eps_mean - v_os_int, eps_span, EPS_POINTS, 0) + load;
+    finish = table_value(eps - v_os_int, eps_span, EPS_POINTS, 0) + load;
 
-    // limit the integrator output
-    if (output_node > v_out_max) output_node = v_out_max;
-    if (output_node < -v_out_max) output_node = -v_out_max;
-    if (integrated > v_out_max) integrated = v_out_max;
-    if (integrated < -v_out_max) integrated = -v_out_max;
-    if (r_e == 0.0) integrated = output_node;
+    // C_out dv/dt + C_I dw/dt = i, and C_out d(v - w)/dt = i - (v - w) C_out / τ across R_E
+    total = c_out * output_node + c_i * integrated + mean * span;
+    lag = tau_emitter * (1.0 - fall_emitter);
+    across = (output_node - integrated) * fall_emitter
+           + (start * lag + (finish - start) * (tau_emitter - tau_emitter * lag / span)) / c_out;
+    output_node = (total + c_i * across) / (c_out + c_i);
+    integrated = (total - c_out * across) / (c_out + c_i);
+  endtask
 
-    t_state = time_s;
-    u_state = u1;
+  // step on the fixed grid up to a time, landing on it exactly
+  task automatic advance(input real time_s);
+    real next_s;
+    while (t_state < time_s) begin
+      next_s = (grid_index + 1) * step_s;
+      if (next_s <= time_s) begin
+        integrate(next_s - t_state, on_grid);
+        t_state = next_s;
+        grid_index++;
+        on_grid = 1;
+      end else begin
+        integrate(time_s - t_state, 0);
+        t_state = time_s;
+        on_grid = 0;
+      end
+    end
   endtask
 
   // schedule a phase event after a clock edge
-  task schedule(input real time_s, input integer kind);
+  task automatic schedule(input real time_s, input integer kind);
     integer slot;
     if (queue_count >= QUEUE_SIZE) $fatal(1, "modulator_model: event queue full at %t", $realtime);
     slot = queue_count;
@@ -496,7 +385,7 @@ module modulator_model #(
   endtask
 
   // apply the earliest event
-  task handle_event();
+  task automatic handle_event();
     integer kind;
     real bottom;
     kind = queue_kind[0];
@@ -514,23 +403,22 @@ module modulator_model #(
       PHI2_RISE: begin
         // BIT = 1 takes the positive bottom plate to VREFN and the negative one to VREFP.
         bottom = (BIT === 1'b1) ? VREFN - VREFP : VREFP - VREFN;
-        plate = plate + bottom * c1 / (c1 + c_t);
+        plate = plate + bottom * c1 / c_plate;
         phi2_on = 1;
-        select_configuration();
       end
-      PHI2_FALL: begin
-        phi2_on = 0;
-        select_configuration();
-      end
+      PHI2_FALL: phi2_on = 0;
       default: $fatal(1, "modulator_model: unknown event %0d", kind);
     endcase
   endtask
 
   // phase events of each clock edge seen
+  // The time is copied to a real first, because Verilator reads $realtime as whole units
+  // inside a longer expression.
   always @(posedge CLK) begin
-    real edge_s;
+    real edge_s, now_ns;
     if (!loaded) $fatal(1, "modulator_model: CLK rose before the parameters were read");
-    edge_s = $realtime * 1e-9;
+    now_ns = $realtime;
+    edge_s = now_ns * 1e-9;
     schedule(edge_s + t_clkq, CLKQ_EVENT);
     schedule(edge_s + t_clkq + t_decision, BIT_EVENT);
     schedule(edge_s + t_phi1_rise, PHI1_RISE);
@@ -540,15 +428,17 @@ module modulator_model #(
 
   // start from rest and step between samples and events
   initial begin
-    integer seed;
-    real wake_s;
+    integer seed, steps;
+    real wake_s, draw, now_ns;
     bit on_tick;
 
     BIT = 1'b0;
     load_parameters();
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    random_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
-    if (random_state == 0) random_state = 64'h9E3779B97F4A7C15;
+    if (!$value$plusargs("steps=%d", steps)) steps = 64;
+    if (steps < 16) $fatal(1, "modulator_model: +steps= must be 16 or more a clock period");
+    random_state = seeded(seed);
+    step_s = CLOCK_PERIOD * 1e-9 / steps;
     eps = 0.0;
     plate = 0.0;
     output_node = 0.0;
@@ -557,13 +447,16 @@ module modulator_model #(
     test_on = 0;
     decision = 0;
     t_state = 0.0;
+    grid_index = 0;
+    on_grid = 1;
 
-    sample_step_s = SAMPLE_STEP * 1e-9;
-    noise_sigma = noise_density / $sqrt(2.0 * sample_step_s);
+    noise_sigma = noise_density / $sqrt(2.0 * SAMPLE_STEP * 1e-9);
     tick_before = 0.0;
-    tick_after = sample_step_s;
-    noise_before = noise_sigma * gaussian();
-    noise_after = noise_sigma * gaussian();
+    tick_after = SAMPLE_STEP * 1e-9;
+    gaussian(random_state, draw);
+    noise_before = noise_sigma * draw;
+    gaussian(random_state, draw);
+    noise_after = noise_sigma * draw;
     signal_before = 0.0;
     signal_after = 0.0;
     loaded = 1;
@@ -573,7 +466,8 @@ module modulator_model #(
     test_on = (TEST === 1'b1);
     apply_trim();
     signal_after = INP - INN;
-    u_state = input_at(0.0);
+    tick_before = 0.0;
+    tick_after = SAMPLE_STEP * 1e-9;
 
     forever begin
       wake_s = tick_after;
@@ -582,26 +476,24 @@ module modulator_model #(
         wake_s = queue_time[0];
         on_tick = 0;
       end
-      if (wake_s * 1e9 > $realtime) #(wake_s * 1e9 - $realtime);
+      now_ns = $realtime;
+      if (wake_s * 1e9 > now_ns) #(wake_s * 1e9 - now_ns);
 
       advance(wake_s);
       while (queue_count > 0 && queue_time[0] <= wake_s) handle_event();
 
       if (on_tick) begin
         tick_before = tick_after;
-        tick_after = tick_after + sample_step_s;
+        tick_after = tick_before + SAMPLE_STEP * 1e-9;
         noise_before = noise_after;
-        noise_after = noise_sigma * gaussian();
+        gaussian(random_state, draw);
+        noise_after = noise_sigma * draw;
         signal_before = signal_after;
         signal_after = INP - INN;
       end
 
       if (TRIM !== trim_built) apply_trim();
-      if ((TEST === 1'b1) != test_on) begin
-        test_on = (TEST === 1'b1);
-        select_configuration();
-        u_state = input_at(wake_s);
-      end
+      test_on = (TEST === 1'b1);
     end
   end
 

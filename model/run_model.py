@@ -4,6 +4,7 @@ import argparse
 import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -17,12 +18,17 @@ sys.path.insert(0, ROOT)
 from measure import spectrum  # noqa: E402
 
 MODEL_SOURCES = [
+    os.path.join(ROOT, "model", "model_random.sv"),
     os.path.join(ROOT, "model", "modulator_model.sv"),
     os.path.join(ROOT, "model", "model_tb.sv"),
 ]
 SELF_TEST_SOURCE = os.path.join(ROOT, "rtl", "self_test.sv")
 MODES = ("sine", "dc", "alias", "test")
+SIMULATORS = ("verilator", "icarus")
 FULL_SCALE_V = 0.6
+STEPS = 64
+VERILATOR_FLAGS = ["--binary", "--timing", "-O3", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY",
+                   "--top-module", "model_tb"]
 
 
 class ModelError(Exception):
@@ -34,26 +40,43 @@ def sources():
     return MODEL_SOURCES + [self_test]
 
 
-def build(workdir):
-    """Compile the model and its testbench once for each set of sources."""
+def tool(name):
+    """Path of a simulator's program, which must be installed."""
+    path = shutil.which(name)
+    if path is None:
+        raise ModelError(f"{name} is not installed")
+    return path
+
+
+def build(workdir, simulator="verilator"):
+    """Compile the model and its testbench once for each set of sources and simulator."""
+    if simulator not in SIMULATORS:
+        raise ModelError(f"unknown simulator {simulator}")
     os.makedirs(workdir, exist_ok=True)
-    digest = hashlib.sha256()
+    digest = hashlib.sha256(simulator.encode())
     for path in sources():
         try:
             with open(path, "rb") as handle:
                 digest.update(path.encode() + b"\0" + handle.read())
         except OSError as error:
             raise ModelError(f"cannot read {path}: {error}") from error
-    image = os.path.join(workdir, f"model_{digest.hexdigest()[:16]}.vvp")
+    name = f"model_{simulator}_{digest.hexdigest()[:16]}"
+    image = os.path.join(workdir, name + (".vvp" if simulator == "icarus" else ""))
     if os.path.exists(image):
         return image
 
     # Compile to a private name and rename, so that parallel runs never see half a file.
     partial = f"{image}.{uuid.uuid4().hex}"
-    command = ["iverilog", "-g2012", "-o", partial] + sources()
+    if simulator == "icarus":
+        command = [tool("iverilog"), "-g2012", "-o", partial] + sources()
+    else:
+        folder = os.path.join(workdir, f"{name}.{uuid.uuid4().hex}.obj")
+        command = [tool("verilator")] + VERILATOR_FLAGS + ["--Mdir", folder, "-o", partial] + sources()
     result = subprocess.run(command, capture_output=True, text=True)
+    if simulator == "verilator" and result.returncode == 0:
+        shutil.rmtree(folder, ignore_errors=True)
     if result.returncode != 0 or not os.path.exists(partial):
-        raise ModelError(f"iverilog failed ({result.returncode}):\n{result.stdout}{result.stderr}")
+        raise ModelError(f"{simulator} build failed ({result.returncode}):\n{result.stdout}{result.stderr}")
     os.replace(partial, image)
     return image
 
@@ -75,6 +98,8 @@ def run(
     jitter_ps=0.0,
     jitter_seed=1,
     settle=0,
+    steps=STEPS,
+    simulator="verilator",
     timeout=1800,
 ):
     """Run the model and return its bits and the simulator's log."""
@@ -82,12 +107,9 @@ def run(
         raise ModelError(f"unknown mode {mode}")
     if not os.path.isfile(params_file):
         raise ModelError(f"no parameter file {params_file}")
-    image = build(workdir)
+    image = build(workdir, simulator)
     bits_path = os.path.join(workdir, f"bits_{mode}_{uuid.uuid4().hex[:12]}.txt")
-    command = [
-        "vvp",
-        "-n",
-        image,
+    arguments = [
         f"+params={os.path.abspath(params_file)}",
         f"+mode={mode}",
         f"+clocks={int(clocks)}",
@@ -96,16 +118,21 @@ def run(
         f"+frequency={frequency!r}",
         f"+trim={int(trim)}",
         f"+seed={int(seed)}",
+        f"+steps={int(steps)}",
         f"+jitter_ps={jitter_ps!r}",
         f"+jitter_seed={int(jitter_seed)}",
         f"+bits={bits_path}",
     ]
+    if simulator == "icarus":
+        command = [tool("vvp"), "-n", image] + arguments
+    else:
+        command = [image] + arguments
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise ModelError(f"model run exceeded {timeout} s") from error
     log = result.stdout + result.stderr
-    failed = result.returncode != 0 or "FATAL" in log or "ERROR" in log
+    failed = result.returncode != 0 or "FATAL" in log.upper() or "ERROR" in log.upper()
     try:
         if failed:
             raise ModelError(f"model run failed ({result.returncode}):\n{log}")
@@ -147,6 +174,8 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--jitter-ps", type=float, default=0.0)
     parser.add_argument("--jitter-seed", type=int, default=1)
+    parser.add_argument("--steps", type=int, default=STEPS, help="integration steps a clock period")
+    parser.add_argument("--simulator", choices=SIMULATORS, default="verilator")
     arguments = parser.parse_args()
 
     frequency = arguments.frequency
@@ -158,7 +187,7 @@ def main():
             frequency = spectrum.FS_HZ + np.sign(frequency - spectrum.FS_HZ) * offset
 
     print(f"run_model: {arguments.mode}, {arguments.clocks} clocks after {arguments.settle}, "
-          f"trim {arguments.trim}, {arguments.params}", flush=True)
+          f"trim {arguments.trim}, {arguments.simulator}, {arguments.params}", flush=True)
     start = time.time()
     bits, log = run(
         arguments.params,
@@ -172,6 +201,8 @@ def main():
         jitter_ps=arguments.jitter_ps,
         jitter_seed=arguments.jitter_seed,
         settle=arguments.settle,
+        steps=arguments.steps,
+        simulator=arguments.simulator,
     )
     print(f"run_model: {bits.size} bits in {time.time() - start:.1f} s", flush=True)
     print(f"density = {bits.mean():.6f}")

@@ -75,9 +75,12 @@ def test_same_seed_same_bits(workdir):
 @pytest.mark.parametrize(
     "case",
     [
-        {"replace": {"gm": "4.0e-3x"}},
+        {"replace": {"c_out": "1.6e-13x"}},
         {"replace": {"r_e": "fast"}},
+        {"replace": {"i_eps_20": "1e"}},
+        {"replace": {"i_out_30": "1e-4"}},
         {"drop": "c_i_5"},
+        {"drop": "i_out_7"},
         {"extra": "r_tap 5e3\n"},
         {"extra": "r_source 50\n"},
         {"extra": "v_os_q 0 0\n"},

@@ -1,4 +1,4 @@
-gmc_transfer: integrator transfer, output resistance and output impedance at every code
+gmc_transfer: integrator transfer and output impedance at every code
 
 .include @HEADER@
 .include @NETLIST@
@@ -48,7 +48,7 @@ meas dc vid0 when vod=0 cross=1
 echo "balance_v = $&vid0"
 set vid0 = "$&vid0"
 
-* sweep the large-signal transfer around it
+* sweep the large-signal transfer around it, then hold the balance
 let from = vid0 - @SPAN@
 let to = vid0 + @SPAN@
 set from = "$&from"
@@ -57,12 +57,7 @@ dc Vid $from $to @STEP@
 let vod = v(OUTP) - v(OUTN)
 let vcm_out = (v(OUTP) + v(OUTN)) / 2
 wrdata @PREFIX@_transfer.dat vod vcm_out
-
-* read the output resistance with a differential current at the balanced input
 alter Vid dc = $vid0
-dc Iout -@TEST_CURRENT@ @TEST_CURRENT@ @TEST_CURRENT@
-let vod = v(OUTP) - v(OUTN)
-wrdata @PREFIX@_resistance.dat vod
 
 * read the differential output impedance at every code
 let code = 0

@@ -1,4 +1,4 @@
-rsc_eps: capacitance at eps with the integrator attached, front end idle
+rsc_eps: capacitance at eps at every code with the integrator attached, front end idle
 
 .include @HEADER@
 .include @NETLIST@
@@ -49,14 +49,23 @@ meas dc vid0 when vod=0 cross=1
 echo "eps_balance_v = $&vid0"
 alter Vid dc = $&vid0
 
-* read the capacitance of each eps from the imaginary part of its admittance
+* read the capacitance of each eps from the imaginary part of its admittance at every code
 * Rin and the integrator's input conductance only add to the real part.
-ac lin 1 @EPS_FREQUENCY@ @EPS_FREQUENCY@
-let c_p_p = imag(-i(Vepsp) / v(EPSP)) / (2 * pi * @EPS_FREQUENCY@)
-let c_p_n = imag(-i(Vepsn) / v(EPSN)) / (2 * pi * @EPS_FREQUENCY@)
-let g_p = real(-i(Vepsp) / v(EPSP))
-echo "c_p_p = $&c_p_p"
-echo "c_p_n = $&c_p_n"
-echo "g_eps_p = $&g_p"
+let code = 0
+while code < 8
+  let b0 = (code - 2 * floor(code / 2)) * @VDD@
+  let b1 = (floor(code / 2) - 2 * floor(code / 4)) * @VDD@
+  let b2 = floor(code / 4) * @VDD@
+  alter Vtrim0 dc = $&b0
+  alter Vtrim1 dc = $&b1
+  alter Vtrim2 dc = $&b2
+  set code = "$&code"
+  ac lin 1 @EPS_FREQUENCY@ @EPS_FREQUENCY@
+  let c_p_p = imag(-i(Vepsp) / v(EPSP)) / (2 * pi * @EPS_FREQUENCY@)
+  let c_p_n = imag(-i(Vepsn) / v(EPSN)) / (2 * pi * @EPS_FREQUENCY@)
+  echo "c_p_p_$code = $&c_p_p"
+  echo "c_p_n_$code = $&c_p_n"
+  let code = $code + 1
+end
 .endc
 .end
