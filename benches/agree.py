@@ -70,7 +70,7 @@ def main():
     # run the model from the same state
     for name, fraction in INPUTS.items():
         print(f"agree: model at {fraction:+.2f} of full scale", flush=True)
-        bits = simulate(params_file, os.path.join(folder, "model_" + name), mode="dc", clocks=CLOCKS,
+        bits = simulate(params_file, os.path.join(folder, "model"), mode="dc", clocks=CLOCKS,
                         amplitude=fraction * FULL_SCALE, trim=code, seed=1)
         model = ones_density(bits[:CLOCKS])
         print(f"density_transistors_{name} = {transistors[name]:.4f}")

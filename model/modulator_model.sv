@@ -52,7 +52,7 @@ module modulator_model #(
   // capacitances and time constants of the code in use
   real c_p, c1, c_t, c_i, c_plate;
   real tau_input, tau_test, tau_share, tau_emitter;
-  real decay_input, decay_test, decay_share, decay_emitter;
+  real half_decay_input, half_decay_test, decay_share, decay_emitter;
   logic [2:0] trim_built;
 
   // differential state
@@ -270,8 +270,8 @@ module modulator_model #(
     tau_test = (r_tap + r_short) * c_p;
     tau_share = r_phi2 * c_p * c_plate / (c_p + c_plate);
     tau_emitter = r_e * c_out * c_i / (c_out + c_i);
-    decay_input = decay(step_s, tau_input);
-    decay_test = decay(step_s, tau_test);
+    half_decay_input = decay(0.5 * step_s, tau_input);
+    half_decay_test = decay(0.5 * step_s, tau_test);
     decay_share = decay(step_s, tau_share);
     decay_emitter = decay(step_s, tau_emitter);
     trim_built = TRIM;
@@ -303,52 +303,74 @@ module modulator_model #(
     return signal_before + noise_before + (signal_after - signal_before + noise_after - noise_before) * fraction;
   endfunction
 
-  // one integration step of the state equations
-  // The linear parts settle exactly over the step. The integrator's current follows eps as a ramp
-  // over the step, and its output's own current is taken at the start, since it moves slowly.
-  task automatic integrate(input real span, input bit full);
-    real drive, eps_before, eps_mean, gap, share, load, start, finish, mean, total, across, lag;
-    real fall_input, fall_share, fall_emitter;
-
-    if (full) begin
-      fall_input = test_on ? decay_test : decay_input;
-      fall_share = decay_share;
-      fall_emitter = decay_emitter;
-    end else begin
-      fall_input = decay(span, test_on ? tau_test : tau_input);
-      fall_share = phi2_on ? decay(span, tau_share) : 1.0;
-      fall_emitter = decay(span, tau_emitter);
-    end
-    drive = input_at(t_state + 0.5 * span);
-    eps_before = eps;
-
-    // C_P dε/dt = (v_in - ε) / R_in
-    eps = drive + (eps - drive) * fall_input;
-    eps_mean = 0.5 * (eps_before + eps);
-
-    // phi2 shares charge between eps and the top plate of C1 as 1 - e^(-t/τ)
-    // The mean over the step follows the exponential, because τ is close to one step.
-    if (phi2_on) begin
-      gap = eps - plate;
-      share = gap * (1.0 - fall_share);
-      eps = eps - share * c_plate / (c_p + c_plate);
-      plate = plate + share * c_p / (c_p + c_plate);
-      eps_mean = eps_mean - (gap - gap * tau_share * (1.0 - fall_share) / span) * c_plate / (c_p + c_plate);
-    end
-
-    // integrator current from eps at the start, the mean and the end, and from its output
-    load = table_value(output_node, out_span, OUT_POINTS, 1);
-    start = table_value(eps_before - v_os_int, eps_span, EPS_POINTS, 0) + load;
-    mean = table_value(eps_mean - v_os_int, eps_span, EPS_POINTS, 0) + load;
-    finish = table_value(eps - v_os_int, eps_span, EPS_POINTS, 0) + load;
-
-    // C_out dv/dt + C_I dw/dt = i, and C_out d(v - w)/dt = i - (v - w) C_out / τ across R_E
+  // integrator state after a step whose current runs as a ramp from start to finish
+  // C_out dv/dt + C_I dw/dt = i, and C_out d(v - w)/dt = i - (v - w) C_out / τ across R_E.
+  task automatic settle_integrator(input real span, input real fall_emitter, input real start, input real mean,
+                                   input real finish, output real node, output real held);
+    real total, lag, across;
     total = c_out * output_node + c_i * integrated + mean * span;
     lag = tau_emitter * (1.0 - fall_emitter);
     across = (output_node - integrated) * fall_emitter
            + (start * lag + (finish - start) * (tau_emitter - tau_emitter * lag / span)) / c_out;
-    output_node = (total + c_i * across) / (c_out + c_i);
-    integrated = (total - c_out * across) / (c_out + c_i);
+    node = (total + c_i * across) / (c_out + c_i);
+    held = (total - c_out * across) / (c_out + c_i);
+  endtask
+
+  // one integration step of the state equations
+  // The linear parts settle exactly over the step. Rin's charging is split in two halves around
+  // the phi2 share, and the integrator's output current is taken again at the step's predicted
+  // end, so that both stay second order in the step.
+  task automatic integrate(input real span, input bit full);
+    real drive, eps_before, eps_middle, eps_mean, gap, share, removed, removed_mean, fall_half;
+    real load_start, load_finish, gm_start, gm_mean, gm_finish, node, held;
+    real fall_input, fall_share, fall_emitter;
+
+    if (full) begin
+      fall_half = test_on ? half_decay_test : half_decay_input;
+      fall_share = decay_share;
+      fall_emitter = decay_emitter;
+    end else begin
+      fall_half = decay(0.5 * span, test_on ? tau_test : tau_input);
+      fall_share = phi2_on ? decay(span, tau_share) : 1.0;
+      fall_emitter = decay(span, tau_emitter);
+    end
+    eps_before = eps;
+
+    // C_P dε/dt = (v_in - ε) / R_in over the first half
+    drive = input_at(t_state + 0.25 * span);
+    eps = drive + (eps - drive) * fall_half;
+    eps_middle = eps;
+
+    // phi2 shares charge between eps and the top plate of C1 as 1 - e^(-t/τ)
+    // The step's mean of eps follows the exponential, because τ is close to one step.
+    removed = 0.0;
+    removed_mean = 0.0;
+    if (phi2_on) begin
+      gap = eps - plate;
+      share = gap * (1.0 - fall_share);
+      removed = share * c_plate / (c_p + c_plate);
+      removed_mean = (gap - gap * tau_share * (1.0 - fall_share) / span) * c_plate / (c_p + c_plate);
+      eps = eps - removed;
+      plate = plate + share * c_p / (c_p + c_plate);
+    end
+
+    // and over the second half
+    drive = input_at(t_state + 0.75 * span);
+    eps = drive + (eps - drive) * fall_half;
+    eps_mean = 0.25 * (eps_before + 2.0 * eps_middle + eps + removed * fall_half) - removed_mean;
+
+    // integrator current from eps, and from its own output at the start and the predicted end
+    gm_start = table_value(eps_before - v_os_int, eps_span, EPS_POINTS, 0);
+    gm_mean = table_value(eps_mean - v_os_int, eps_span, EPS_POINTS, 0);
+    gm_finish = table_value(eps - v_os_int, eps_span, EPS_POINTS, 0);
+    load_start = table_value(output_node, out_span, OUT_POINTS, 1);
+    settle_integrator(span, fall_emitter, gm_start + load_start, gm_mean + load_start, gm_finish + load_start,
+                      node, held);
+    load_finish = table_value(node, out_span, OUT_POINTS, 1);
+    settle_integrator(span, fall_emitter, gm_start + load_start, gm_mean + 0.5 * (load_start + load_finish),
+                      gm_finish + load_finish, node, held);
+    output_node = node;
+    integrated = held;
   endtask
 
   // step on the fixed grid up to a time, landing on it exactly

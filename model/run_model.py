@@ -52,6 +52,7 @@ def build(workdir, simulator="verilator"):
     """Compile the model and its testbench once for each set of sources and simulator."""
     if simulator not in SIMULATORS:
         raise ModelError(f"unknown simulator {simulator}")
+    workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     digest = hashlib.sha256(simulator.encode())
     for path in sources():
