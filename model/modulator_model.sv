@@ -323,7 +323,7 @@ module modulator_model #(
   task automatic integrate(input real span, input bit full);
     real drive, eps_before, eps_middle, eps_mean, gap, share, removed, removed_mean, fall_half;
     real load_start, load_finish, gm_start, gm_mean, gm_finish, node, held;
-    real fall_input, fall_share, fall_emitter;
+    real fall_share, fall_emitter;
 
     if (full) begin
       fall_half = test_on ? half_decay_test : half_decay_input;
@@ -488,8 +488,6 @@ module modulator_model #(
     test_on = (TEST === 1'b1);
     apply_trim();
     signal_after = INP - INN;
-    tick_before = 0.0;
-    tick_after = SAMPLE_STEP * 1e-9;
 
     forever begin
       wake_s = tick_after;
