@@ -101,6 +101,7 @@ class Corner:
         self.netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.trim = int(os.environ.get("SIGNOFF_TRIM") or 3)
+        self.sample = os.environ.get("SIGNOFF_SEED") or None
         self.workdir = os.path.abspath(workdir)
         os.makedirs(self.workdir, exist_ok=True)
         spiceinit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -296,7 +297,9 @@ def measure_gmc_integrator(corner, code):
         raise MeasureError("gmc_transfer: the output common mode is lost at the balance")
     gain, _ = output_limit(vin, vod)
     print(f"model_params: balance {balance * 1e3:.4f} mV, DC gain {20 * math.log10(gain):.2f} dB")
-    if abs(gm * r_o / gain - 1) > 0.15:
+    # Each deck draws its own mismatch, so a sample's gain differs between the decks by up to 20%.
+    tolerance = 0.4 if corner.sample else 0.15
+    if abs(gm * r_o / gain - 1) > tolerance:
         raise MeasureError(f"gm*r_o = {gm * r_o:.1f} from the tables disagrees with the swept gain {gain:.1f}")
 
     # output impedance at every code
