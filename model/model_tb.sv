@@ -77,11 +77,12 @@ module model_tb;
   // drive the differential input
   // Update half a step off the model's sample grid, so that no sample races an update.
   initial begin
-    real time_ns, level;
+    real time_ns, level, now_ns;
     wait (configured);
     for (longint step = 0;; step++) begin
       time_ns = (step + 0.5) * PERIOD / INPUT_STEPS;
-      #(time_ns - $realtime);
+      now_ns = $realtime;
+      #(time_ns - now_ns);
       case (waveform)
         SINE: level = amplitude * $sin(2.0 * PI * frequency * time_ns * 1e-9);
         DC: level = amplitude;
@@ -94,8 +95,8 @@ module model_tb;
 
   // clock with edge jitter
   // Edges are placed on whole femtoseconds, so that every simulator rounds them alike. The time
-  // is copied to a real first, because Verilator reads $realtime as $time inside an integer
-  // expression.
+  // is copied to a real first here and above, because Verilator reads $realtime as whole units
+  // inside a longer expression.
   initial begin
     real sigma_fs, rise_draw, fall_draw, now_ns;
     longint rise_fs, fall_fs, now_fs;
