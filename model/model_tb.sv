@@ -3,6 +3,8 @@
 
 module model_tb;
 
+  import model_random::*;
+
   localparam real PERIOD = 3.90625;
   localparam real FS_HZ = 256e6;
   localparam real PI = 3.141592653589793;
@@ -75,11 +77,12 @@ module model_tb;
   // drive the differential input
   // Update half a step off the model's sample grid, so that no sample races an update.
   initial begin
-    real time_ns, level;
+    real time_ns, level, now_ns;
     wait (configured);
     for (longint step = 0;; step++) begin
       time_ns = (step + 0.5) * PERIOD / INPUT_STEPS;
-      #(time_ns - $realtime);
+      now_ns = $realtime;
+      #(time_ns - now_ns);
       case (waveform)
         SINE: level = amplitude * $sin(2.0 * PI * frequency * time_ns * 1e-9);
         DC: level = amplitude;
@@ -91,15 +94,27 @@ module model_tb;
   end
 
   // clock with edge jitter
+  // Edges are placed on whole femtoseconds, so that every simulator rounds them alike. The time
+  // is copied to a real first here and above, because Verilator reads $realtime as whole units
+  // inside a longer expression.
   initial begin
-    real rise_ns, fall_ns, sigma_ns;
+    real sigma_fs, rise_draw, fall_draw, now_ns;
+    longint rise_fs, fall_fs, now_fs;
+    longint unsigned jitter_state;
     wait (configured);
-    sigma_ns = jitter_ps * 1e-3;
+    sigma_fs = jitter_ps * 1e3;
+    jitter_state = seeded(jitter_seed + 64'h4A17_0000_0000);
     for (longint period = 1;; period++) begin
-      rise_ns = period * PERIOD + sigma_ns * $dist_normal(jitter_seed, 0, 1000000) * 1e-6;
-      fall_ns = (period + 0.5) * PERIOD + sigma_ns * $dist_normal(jitter_seed, 0, 1000000) * 1e-6;
-      #(rise_ns - $realtime) clk = 1'b1;
-      #(fall_ns - $realtime) clk = 1'b0;
+      gaussian(jitter_state, rise_draw);
+      gaussian(jitter_state, fall_draw);
+      rise_fs = longint'(period * PERIOD * 1e6 + sigma_fs * rise_draw);
+      fall_fs = longint'((period + 0.5) * PERIOD * 1e6 + sigma_fs * fall_draw);
+      now_ns = $realtime;
+      now_fs = longint'(now_ns * 1e6);
+      #((rise_fs - now_fs) * 1e-6) clk = 1'b1;
+      now_ns = $realtime;
+      now_fs = longint'(now_ns * 1e6);
+      #((fall_fs - now_fs) * 1e-6) clk = 1'b0;
     end
   end
 
