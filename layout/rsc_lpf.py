@@ -52,9 +52,11 @@ def topvia(cell, x, y):
 
 
 # set the rails below the devices and the gate buses above them
+# TOP has a short bus of its own just under the top-plate switches, because strips down to
+# a rail with the others put 8 fF of Metal1 on the top plate.
 ROW_TOP = 126.0
 RAIL = {"VSS": 108.3, "VCM": 109.0, "VREFN": 109.7, "VREFP": 110.4, "VDD": 111.1,
-        "TOP": 111.8, "EPS": 112.5, "SELNB": 112.5, "BOT": 113.2, "TAP1": 113.2, "TAP2": 113.9}
+        "TOP": 121.6, "EPS": 112.5, "SELNB": 112.5, "BOT": 113.2, "TAP1": 113.2, "TAP2": 113.9}
 GATE = {"PHI2": 127.0, "TRIM0": 128.2, "PHI1": 129.4, "TRIM1": 130.6, "TRIM2": 131.4,
         "SELP": 132.2, "SELN": 133.0, "TEST": 133.8, "TRIMB0": 134.6, "TRIMB1": 135.4, "TRIMB2": 136.2}
 CENTER = 110.0
@@ -114,14 +116,14 @@ stubs = {}
 # place the top-plate switches, with the eps spine at the far left
 print("rsc_lpf: top-plate switches")
 eps_x = 2.0
-transistor(side, "nmos", 10, 0.2, 1, 3.0, ["EPS", "TOP"], "PHI2")
-transistor(side, "nmos", 5, 0.13, 1, 5.0, ["VCM", "TOP"], "PHI1")
-tap(side, "ptap1", 6.3, 116.0, "VSS")
+transistor(side, "nmos", 8, 0.13, 2, 3.0, ["EPS", "TOP", "EPS"], "PHI2")
+transistor(side, "nmos", 3, 0.13, 2, 4.9, ["VCM", "TOP", "VCM"], "PHI1")
+tap(side, "ptap1", 6.6, 116.0, "VSS")
 
 # Each trim group has its switch to TOP, its hold switch to VCM and its own riser to
 # the array, 3.5 um from the next group and with no shared rail, because coupling
 # between TOPP and a trim group shows up in the code steps.
-TRIM_SWITCH = {"TR0": (2, 1, 8.0), "TR1": (4, 2, 11.5), "TR2": (8, 4, 15.0)}
+TRIM_SWITCH = {"TR0": (0.3, 0.3, 8.0), "TR1": (0.6, 0.3, 11.5), "TR2": (1.2, 0.3, 15.0)}
 riser_x = {}
 riser_y = {}
 for index, (net, (width, hold_width, x0)) in enumerate(TRIM_SWITCH.items()):
@@ -141,17 +143,17 @@ BX = 77.2
 transistor(side, "nmos", 10, 0.13, 1, BX, ["BOT", "VCM"], "PHI1")
 stubs["own"] = transistor(side, "nmos", 10, 0.13, 1, BX + 2.0, ["BOT", "VREFN"], "SELP")
 tap(side, "ptap1", BX + 4.0, 116.0, "VSS")
-stubs["other_n"] = transistor(side, "nmos", 2, 0.13, 1, BX + 6.0, ["SELNB", "VSS"], "SELN")
+stubs["other_n"] = transistor(side, "nmos", 4, 0.13, 1, BX + 6.0, ["SELNB", "VSS"], "SELN")
 tap(side, "ntap1", BX + 8.2, 116.0, "VDD")
-stubs["other_p"] = transistor(side, "pmos", 4, 0.13, 1, BX + 9.5, ["SELNB", "VDD"], "SELN")
+stubs["other_p"] = transistor(side, "pmos", 8, 0.13, 1, BX + 9.5, ["SELNB", "VDD"], "SELN")
 box(side, "nwell", BX + 7.96, 115.76, BX + 10.62, 126.31)
-selnb_x = transistor(side, "pmos", 40, 0.13, 4, BX + 14.3, ["VREFP", "BOT", "VREFP", "BOT", "VREFP"],
+selnb_x = transistor(side, "pmos", 80, 0.13, 8, BX + 14.3, ["VREFP", "BOT"] * 4 + ["VREFP"],
                      "SELNB", contact_x=BX + 14.06)
 # The VDD well stays under 3 um wide so that no buried layer is generated in it. The
 # VREFP well is wider, and its tap sits so that the tap's own nBuLay falls exactly
 # inside the generated one, which avoids slivers under NBL.a.
-tap(side, "ntap1", BX + 18.0, 116.0, "VREFP")
-box(side, "nwell", BX + 13.7, 114.76, BX + 20.24, 126.8)
+tap(side, "ntap1", BX + 20.0, 116.0, "VREFP")
+box(side, "nwell", BX + 13.7, 114.76, BX + 22.24, 126.8)
 
 # drive the VREFP switch gate from the inverter output on M3
 stack(side, selnb_x, ROW_TOP + 0.38, "m1", "m3")
@@ -162,15 +164,15 @@ rail_points["SELNB"].append(selnb_x)
 
 # place the test-mode shorts of the resistor taps
 print("rsc_lpf: test switches")
-transistor(side, "nmos", 20, 0.13, 2, BX + 22.0, ["VCM", "TAP2", "VCM"], "TEST")
-transistor(side, "nmos", 20, 0.13, 2, BX + 24.0, ["VCM", "TAP1", "VCM"], "TEST")
-tap(side, "ptap1", BX + 27.5, 116.0, "VSS")
+transistor(side, "nmos", 20, 0.13, 2, BX + 24.0, ["VCM", "TAP2", "VCM"], "TEST")
+transistor(side, "nmos", 20, 0.13, 2, BX + 26.0, ["VCM", "TAP1", "VCM"], "TEST")
+tap(side, "ptap1", BX + 28.5, 116.0, "VSS")
 
 # C1 array: ten fixed units below; above, shifted by half a pitch and spaced by group,
-# the trim groups and three more fixed units, which reach the TOP spine around the
-# right end. Every femtofarad between the plates adds to C1, so each unit keeps its own
-# Metal5 island (a shared sheet under the gaps added 0.1 fF a unit) and TopMetal1 of
-# TOP keeps 3 um from the bottom plate.
+# the trim groups and three more fixed units. Every femtofarad between the plates adds
+# to C1, so each unit keeps its own Metal5 island (a shared sheet under the gaps added
+# 0.1 fF a unit). TOP joins its units with short TopMetal1 straps and leaves at the
+# left end, because a TOP spine around the array read 11 fF to the substrate.
 print("rsc_lpf: C1 unit array")
 UNIT, UNIT_PITCH, ROW_PITCH = 2.75, 4.6, 4.8
 ARRAY_X, ARRAY_Y = 21.5, 115.9
@@ -187,7 +189,6 @@ def unit_x(row, column):
 
 
 sheet_top = ARRAY_Y + ROW_PITCH + UNIT + 0.6
-sheet_right = unit_x(1, 9) + UNIT + 0.6
 
 # strap the bottom plates along each row, and between the rows where the islands overlap
 for row in (0, 1):
@@ -201,11 +202,6 @@ for column in (0, 2):
 
 # run the trim lines 3 um apart on Metal5, nested so that no finger crosses another group
 line_y = {"TR0": sheet_top + 2.32, "TR1": sheet_top + 5.96, "TR2": sheet_top + 9.6}
-spine_top = ARRAY_Y - 4.1
-spine_bottom = spine_top - 1.64
-bar_bottom = sheet_top + 3.0
-side_x = sheet_right + 3.0
-bar_left = unit_x(1, PATTERN[1].index("F")) + UNIT / 2 - 0.82
 line_right = {}
 for row, pattern in PATTERN.items():
     for column, code in enumerate(pattern):
@@ -218,27 +214,26 @@ for row, pattern in PATTERN.items():
             box(side, "tm1", center_x - 0.82, y + 1.4, center_x + 0.82, line_y[net] + 0.63)
             topvia(side, center_x, line_y[net])
             line_right[net] = center_x + 0.32
-        elif row == 1:
-            box(side, "tm1", center_x - 0.82, y + 1.4, center_x + 0.82, bar_bottom + 1.64)
-        else:
-            box(side, "tm1", center_x - 0.82, spine_top - 0.1, center_x + 0.82, y + 1.4)
 for net, y in line_y.items():
     box(side, "m5", riser_x[net] - 0.3, y - 0.32, line_right[net], y + 0.32)
     stack(side, riser_x[net], y, "m3", "m5")
     box(side, "m3", riser_x[net] - 0.15, riser_y[net] - 0.25, riser_x[net] + 0.15, y + 0.25)
 
-# draw the TOP spine below the array and the path up its right side
-top_drop_x = 19.6
-box(side, "tm1", top_drop_x - 0.7, spine_bottom, side_x + 1.64, spine_top)
-box(side, "tm1", side_x, spine_bottom, side_x + 1.64, bar_bottom + 1.64)
-box(side, "tm1", bar_left, bar_bottom, side_x + 1.64, bar_bottom + 1.64)
+# cover the fixed units' top plates with one TopMetal1 sheet, the lower row and the upper three
+first_fixed = PATTERN[1].index("F")
+upper_y = ARRAY_Y + ROW_PITCH
+box(side, "tm1", unit_x(0, 0) + 0.08, ARRAY_Y + 0.08, unit_x(0, 9) + UNIT - 0.08, ARRAY_Y + UNIT - 0.08)
+box(side, "tm1", unit_x(1, first_fixed) + 0.08, upper_y + 0.08, unit_x(1, 9) + UNIT - 0.08, upper_y + UNIT - 0.08)
+box(side, "tm1", unit_x(1, first_fixed) + 0.08, ARRAY_Y + UNIT - 0.2, unit_x(0, 9) + UNIT - 0.08, upper_y + 0.2)
+strap_low, strap_high = 0.55, 2.2
 
-# drop the TOP spine to its rail at the left end
-topvia(side, top_drop_x, spine_bottom + 0.82)
-box(side, "m5", top_drop_x - 0.32, spine_bottom + 0.5, top_drop_x + 0.32, RAIL["TOP"] + 0.7)
-stack(side, top_drop_x, RAIL["TOP"] + 0.45, "m3", "m5")
-box(side, "m3", top_drop_x - 0.15, RAIL["TOP"] - 0.25, top_drop_x + 0.15, RAIL["TOP"] + 0.7)
-stack(side, top_drop_x, RAIL["TOP"], "m2", "m3")
+# take TOP from the first lower unit up to its bus
+top_drop_x = 19.82
+top_drop_y = ARRAY_Y + (strap_low + strap_high) / 2
+box(side, "tm1", top_drop_x - 0.82, ARRAY_Y + strap_low, ARRAY_X + 0.2, ARRAY_Y + strap_high)
+topvia(side, top_drop_x, top_drop_y)
+box(side, "m5", top_drop_x - 0.32, top_drop_y - 0.32, top_drop_x + 0.32, RAIL["TOP"] + 0.25)
+stack(side, top_drop_x, RAIL["TOP"], "m2", "m5")
 rail_points["TOP"].append(top_drop_x)
 
 # take the bottom plate to its rail from a tab on the last lower unit
@@ -249,31 +244,66 @@ box(side, "m3", bot_x - 0.15, RAIL["BOT"] - 0.25, bot_x + 0.15, bot_y + 0.25)
 stack(side, bot_x, RAIL["BOT"], "m2", "m3")
 rail_points["BOT"].append(bot_x)
 
-# place CP as four units, tops joined on TopMetal1 and bottoms on Metal5
+# place CP as thirteen fixed units and trim groups of 1, 2 and 4, tops joined on TopMetal1
 print("rsc_lpf: pole capacitor CP")
 # The block keeps its top-left corner, where eps and VSS reach it, whatever the unit size.
-CP_UNIT, CP_GAP, CP_TOP = 46.7, 2.4, 105.6
-cp_x = [0.6, 0.6 + CP_UNIT + CP_GAP]
-cp_y = [CP_TOP - 2 * CP_UNIT - CP_GAP, CP_TOP - CP_UNIT]
-for i in range(2):
-    for j in range(2):
-        pcell(side, "cmim", {"w": f"{CP_UNIT}u", "l": f"{CP_UNIT}u"}, cp_x[i], cp_y[j])
-gap_x, gap_y = cp_x[0] + CP_UNIT, cp_y[0] + CP_UNIT
-for j in range(2):
-    box(side, "m5", gap_x + 0.1, cp_y[j] + 19.4, gap_x + CP_GAP - 0.1, cp_y[j] + 31.4)
-    box(side, "tm1", gap_x - 0.9, cp_y[j] + 19.4, gap_x + CP_GAP + 0.9, cp_y[j] + 31.4)
-for i in range(2):
-    box(side, "m5", cp_x[i] + 19.4, gap_y + 0.1, cp_x[i] + 31.4, gap_y + CP_GAP - 0.1)
-    box(side, "tm1", cp_x[i] + 19.4, gap_y - 0.9, cp_x[i] + 31.4, gap_y + CP_GAP + 0.9)
+CP_UNIT, CP_GAP, CP_TOP = 24.1, 2.4, 105.6
+CP_PITCH = CP_UNIT + CP_GAP
+CP_PATTERN = ["F110", "2222", "FFFF", "FFFF", "FFFF"]
+CP_STRAP = (CP_UNIT / 2 - 6.0, CP_UNIT / 2 + 6.0)
 
-# connect the CP top plate to the eps spine and the bottom plate to VSS
+
+def cp_origin(row, column):
+    return 0.6 + column * CP_PITCH, CP_TOP - CP_UNIT - row * CP_PITCH
+
+
+for row, pattern in enumerate(CP_PATTERN):
+    for column, code in enumerate(pattern):
+        x, y = cp_origin(row, column)
+        pcell(side, "cmim", {"w": f"{CP_UNIT}u", "l": f"{CP_UNIT}u"}, x, y)
+
+        # join the top plates everywhere and the bottom plates within a group
+        if column < 3:
+            gap_x = x + CP_UNIT
+            box(side, "tm1", gap_x - 0.9, y + CP_STRAP[0], gap_x + CP_GAP + 0.9, y + CP_STRAP[1])
+            if pattern[column + 1] == code:
+                box(side, "m5", gap_x + 0.1, y + CP_STRAP[0], gap_x + CP_GAP - 0.1, y + CP_STRAP[1])
+        if row < 4:
+            gap_y = y - CP_GAP
+            box(side, "tm1", x + CP_STRAP[0], gap_y - 0.9, x + CP_STRAP[1], y + 0.9)
+            if CP_PATTERN[row + 1][column] == code:
+                box(side, "m5", x + CP_STRAP[0], gap_y + 0.1, x + CP_STRAP[1], y - 0.1)
+
+# connect the CP top plates to the eps spine
 box(side, "tm1", eps_x - 1.0, 105.0, eps_x + 1.0, 107.9)
 box(side, "topvia1", eps_x - 0.21, 106.99, eps_x + 0.21, 107.41)
 box(side, "m5", eps_x - 0.35, 106.85, eps_x + 0.35, 108.15)
 stack(side, eps_x, 107.9, "m3", "m5")
-box(side, "m5", 29.7, 105.0, 30.3, 108.6)
-stack(side, 30.0, RAIL["VSS"], "m2", "m5")
-rail_points["VSS"].append(30.0)
+
+# tie the fixed bottom plates to VSS, the upper unit on Metal5 and the lower block on Metal4
+box(side, "m5", 11.7, CP_TOP + 0.3, 12.3, RAIL["VSS"] + 0.3)
+stack(side, 12.0, RAIL["VSS"], "m2", "m5")
+rail_points["VSS"].append(12.0)
+block_x, block_y = CP_UNIT + 0.35, cp_origin(2, 0)[1] + CP_UNIT + 0.3
+stack(side, block_x, block_y, "m4", "m5")
+box(side, "m4", block_x - 0.15, block_y, block_x + 0.15, RAIL["VSS"] + 0.15)
+stack(side, block_x, RAIL["VSS"], "m2", "m4")
+rail_points["VSS"].append(block_x)
+
+# place the CP trim switches to VSS and run their drains down on Metal4
+# Group 2 lies below the upper row, so its Metal4 passes under a group-1 unit.
+print("rsc_lpf: CP trim switches")
+CP_SWITCH = [(2, 10, 71.3, 106.55, 73.5, cp_origin(1, 2)[1] + CP_UNIT + 0.3),
+             (1, 5, 72.9, 107.1, 60.0, CP_TOP + 0.3),
+             (0, 2.5, 74.5, 107.65, 82.0, CP_TOP + 0.3)]
+for bit, width, x0, line_y_cp, drop_x, drop_y in CP_SWITCH:
+    transistor(side, "nmos", width, 0.13, 1, x0, [None, "VSS"], "TRIM%d" % bit)
+    strip_x = x0 + 0.15
+    box(side, "m1", strip_x - 0.08, line_y_cp, strip_x + 0.08, ROW_TOP - width + 0.2)
+    stack(side, strip_x, line_y_cp, "m1", "m4")
+    box(side, "m4", min(strip_x, drop_x) - 0.15, line_y_cp - 0.15, max(strip_x, drop_x) + 0.15, line_y_cp + 0.15)
+    box(side, "m4", drop_x - 0.15, min(drop_y, line_y_cp) - 0.15, drop_x + 0.15, max(drop_y, line_y_cp) + 0.15)
+    stack(side, drop_x, drop_y, "m4", "m5")
 
 # place Rin as 10, 5 and 5 kohm in a line above the gate buses
 print("rsc_lpf: input resistors")
@@ -294,8 +324,8 @@ stack(side, eps_x, RAIL["EPS"], "m2", "m3")
 rail_points["EPS"].append(eps_x)
 
 # take the tap wires to the test switches, 2 um apart to keep R2 unbridged
-for tap_x, net, y, down_x in ((R3_X + 20.13, "TAP2", RES_Y + 0.7, BX + 26.0),
-                              (r2_x + 20.13, "TAP1", RES_Y + 2.7, BX + 27.6)):
+for tap_x, net, y, down_x in ((R3_X + 20.13, "TAP2", RES_Y + 0.7, BX + 27.0),
+                              (r2_x + 20.13, "TAP1", RES_Y + 2.7, BX + 28.0)):
     box(side, "m1", tap_x - 0.145, RES_Y - 0.98, tap_x + 0.145, y + 0.145)
     stack(side, tap_x, y, "m1", "m2")
     box(side, "m2", tap_x - 0.145, y - 0.2, down_x + 0.145, y + 0.2)

@@ -18,16 +18,60 @@ XMtp2 TAPP2 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2   ; 145 ohm at slow aga
 XMtn1 TAPN1 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
 XMtn2 TAPN2 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
 
-* pole capacitors CP
-* Four 3.28 pF units make 13.1 pF, and the integrator's input (2.8 pF differential) and the switches bring eps to about 16 pF.
-XCpp1 EPSP VSS cap_cmim w=46.7u l=46.7u
-XCpp2 EPSP VSS cap_cmim w=46.7u l=46.7u
-XCpp3 EPSP VSS cap_cmim w=46.7u l=46.7u
-XCpp4 EPSP VSS cap_cmim w=46.7u l=46.7u
-XCpn1 EPSN VSS cap_cmim w=46.7u l=46.7u
-XCpn2 EPSN VSS cap_cmim w=46.7u l=46.7u
-XCpn3 EPSN VSS cap_cmim w=46.7u l=46.7u
-XCpn4 EPSN VSS cap_cmim w=46.7u l=46.7u
+* pole capacitors CP, thirteen fixed units and trim units of 1, 2 and 4
+* The units scale with the RC code so that the pole at eps stays near 1 MHz. At code 3 the
+* sixteen units make 14.0 pF, and the integrator input and wiring bring eps to about 16.7 pF.
+XCpp1 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp2 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp3 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp4 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp5 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp6 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp7 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp8 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp9 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp10 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp11 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp12 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpp13 EPSP VSS cap_cmim w=24.1u l=24.1u
+XCpn1 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn2 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn3 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn4 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn5 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn6 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn7 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn8 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn9 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn10 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn11 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn12 EPSN VSS cap_cmim w=24.1u l=24.1u
+XCpn13 EPSN VSS cap_cmim w=24.1u l=24.1u
+
+* CP trim units, switched at the bottom plate
+XCppt01 EPSP CPP0 cap_cmim w=24.1u l=24.1u
+XCppt11 EPSP CPP1 cap_cmim w=24.1u l=24.1u
+XCppt12 EPSP CPP1 cap_cmim w=24.1u l=24.1u
+XCppt21 EPSP CPP2 cap_cmim w=24.1u l=24.1u
+XCppt22 EPSP CPP2 cap_cmim w=24.1u l=24.1u
+XCppt23 EPSP CPP2 cap_cmim w=24.1u l=24.1u
+XCppt24 EPSP CPP2 cap_cmim w=24.1u l=24.1u
+XCpnt01 EPSN CPN0 cap_cmim w=24.1u l=24.1u
+XCpnt11 EPSN CPN1 cap_cmim w=24.1u l=24.1u
+XCpnt12 EPSN CPN1 cap_cmim w=24.1u l=24.1u
+XCpnt21 EPSN CPN2 cap_cmim w=24.1u l=24.1u
+XCpnt22 EPSN CPN2 cap_cmim w=24.1u l=24.1u
+XCpnt23 EPSN CPN2 cap_cmim w=24.1u l=24.1u
+XCpnt24 EPSN CPN2 cap_cmim w=24.1u l=24.1u
+
+* static CP trim switches to VSS
+* Each group's R*C stays under 0.2 ns, so the group is a plain capacitor up to several hundred MHz.
+XMcpp0 CPP0 TRIM0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+XMcpp1 CPP1 TRIM1 VSS VSS sg13_lv_nmos w=5u l=0.13u
+XMcpp2 CPP2 TRIM2 VSS VSS sg13_lv_nmos w=10u l=0.13u
+XMcpn0 CPN0 TRIM0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
+XMcpn1 CPN1 TRIM1 VSS VSS sg13_lv_nmos w=5u l=0.13u
+XMcpn2 CPN2 TRIM2 VSS VSS sg13_lv_nmos w=10u l=0.13u
 
 * feedback capacitor C1, thirteen fixed units
 * Top plates face eps, so the bottom plate's larger parasitic hangs on the reference side.
@@ -75,22 +119,23 @@ XC1nt23 TRN2 BOTN cap_cmim w=2.75u l=2.75u
 XC1nt24 TRN2 BOTN cap_cmim w=2.75u l=2.75u
 
 * trim switches on the top-plate side
-* Each group's own R*C stays near 10 ps at slow, a twentieth of the transfer's.
-XMtrp0 TOPP TRIM0 TRP0 VSS sg13_lv_nmos w=2u l=0.13u
-XMtrp1 TOPP TRIM1 TRP1 VSS sg13_lv_nmos w=4u l=0.13u
-XMtrp2 TOPP TRIM2 TRP2 VSS sg13_lv_nmos w=8u l=0.13u
-XMtrn0 TOPN TRIM0 TRN0 VSS sg13_lv_nmos w=2u l=0.13u
-XMtrn1 TOPN TRIM1 TRN1 VSS sg13_lv_nmos w=4u l=0.13u
-XMtrn2 TOPN TRIM2 TRN2 VSS sg13_lv_nmos w=8u l=0.13u
+* An on switch puts its channel and both junctions on the top plate, so each is only as wide
+* as a group R*C of about 0.12 ns at slow needs.
+XMtrp0 TOPP TRIM0 TRP0 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMtrp1 TOPP TRIM1 TRP1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMtrp2 TOPP TRIM2 TRP2 VSS sg13_lv_nmos w=1.2u l=0.13u
+XMtrn0 TOPN TRIM0 TRN0 VSS sg13_lv_nmos w=0.3u l=0.13u
+XMtrn1 TOPN TRIM1 TRN1 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMtrn2 TOPN TRIM2 TRN2 VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * hold an off group's plate at VCM
 * A floating plate followed the bottom plate's swing down to -0.34 V at tt, which forward-biases its switch's junction.
-XMhp0 TRP0 TRIMB0 VCM VSS sg13_lv_nmos w=1u l=0.13u
-XMhp1 TRP1 TRIMB1 VCM VSS sg13_lv_nmos w=2u l=0.13u
-XMhp2 TRP2 TRIMB2 VCM VSS sg13_lv_nmos w=4u l=0.13u
-XMhn0 TRN0 TRIMB0 VCM VSS sg13_lv_nmos w=1u l=0.13u
-XMhn1 TRN1 TRIMB1 VCM VSS sg13_lv_nmos w=2u l=0.13u
-XMhn2 TRN2 TRIMB2 VCM VSS sg13_lv_nmos w=4u l=0.13u
+XMhp0 TRP0 TRIMB0 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhp1 TRP1 TRIMB1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhp2 TRP2 TRIMB2 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhn0 TRN0 TRIMB0 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhn1 TRN1 TRIMB1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhn2 TRN2 TRIMB2 VCM VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * invert the static trim bits
 XMib0p TRIMB0 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -101,29 +146,31 @@ XMib2p TRIMB2 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMib2n TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * phi1 reset of both plates to VCM
-* The bottom plate swings 0.3 V and carries the reference switches' drains and its wiring, about 170 fF
-* drawn, so its switch is twice the top plate's. At 5 um it kept 7% of the last transfer at slow.
-XMrtp TOPP PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u   ; 1.16 kohm series at slow
+* The bottom plate swings 0.3 V and carries the reference switches' drains, so its switch is
+* the wider one. The top plate takes the middle strip of its switch to halve its junction.
+XMrtp TOPP PHI1 VCM VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMrbp BOTP PHI1 VCM VSS sg13_lv_nmos w=10u l=0.13u
-XMrtn TOPN PHI1 VCM VSS sg13_lv_nmos w=5u l=0.13u
+XMrtn TOPN PHI1 VCM VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XMrbn BOTN PHI1 VCM VSS sg13_lv_nmos w=10u l=0.13u
 
 * phi2 transfer into eps
-* L = 0.2 um conducts better than minimum length at 0.35 V on the slow corner.
-* Its channel counts in the top plate's capacitance, so it is no wider than the 0.89 kohm path needs.
-XMxp TOPP PHI2 EPSP VSS sg13_lv_nmos w=10u l=0.2u ng=1    ; 225 ohm at slow with body effect
-XMxn TOPN PHI2 EPSN VSS sg13_lv_nmos w=10u l=0.2u ng=1
+* Minimum length gives the least channel charge for its resistance, and the top plate takes
+* the shared middle strip. About 360 ohm at slow with body effect.
+XMxp TOPP PHI2 EPSP VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XMxn TOPN PHI2 EPSN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * reference selection, BIT = 1 pulls the positive side down
+* In the phi2 path the VREFP switch counts about twice, because it charges the bottom plate's
+* own capacitance as well as C1, so it is twice as wide as before.
 XMfpn BOTP SELP VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=1     ; 76 ohm at slow
-XMfpp BOTP SELNB VREFP VREFP sg13_lv_pmos w=40u l=0.13u ng=4  ; 330 ohm at slow, 0.65 V of drive only
+XMfpp BOTP SELNB VREFP VREFP sg13_lv_pmos w=80u l=0.13u ng=8  ; 165 ohm at slow, 0.65 V of drive only
 XMfnn BOTN SELN VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=1
-XMfnp BOTN SELPB VREFP VREFP sg13_lv_pmos w=40u l=0.13u ng=4
+XMfnp BOTN SELPB VREFP VREFP sg13_lv_pmos w=80u l=0.13u ng=8
 
 * local gate drive for the VREFP switches
-XMipp SELPB SELP VDD VDD sg13_lv_pmos w=4u l=0.13u     ; charges 60 fF of switch gate in 50 ps
-XMipn SELPB SELP VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMinp SELNB SELN VDD VDD sg13_lv_pmos w=4u l=0.13u
-XMinn SELNB SELN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMipp SELPB SELP VDD VDD sg13_lv_pmos w=8u l=0.13u     ; charges 120 fF of switch gate in 50 ps
+XMipn SELPB SELP VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMinp SELNB SELN VDD VDD sg13_lv_pmos w=8u l=0.13u
+XMinn SELNB SELN VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 .ends rsc_lpf
