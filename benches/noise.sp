@@ -32,6 +32,9 @@ Rscn EPSN VCM {requivalent} noisy=0
 X2 EPSP EPSN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 VDD 0 gmc_integrator
 X3 OUTP OUTN low bit bitb VDD 0 quantizer
 
+* differential current into eps, to read CP with the integrator input and all else at eps
+Icp EPSN EPSP dc 0 ac 0
+
 * second front end for the transfer path
 * Both eps nodes are held, phi2 and SELP are on, so each reference source sees only C1 and its two switches.
 Vhigh high 0 {vdd}
@@ -68,6 +71,14 @@ let rin_kohm = rin / 1000
 echo "rin_kohm = $&rin_kohm"
 set rin_value = "$&rin"
 set kelvin_value = "$&kelvin"
+let supply = v(VDD)
+set vdd_value = "$&supply"
+let bit0 = v(TRIM0)
+let bit1 = v(TRIM1)
+let bit2 = v(TRIM2)
+set bit0_value = "$&bit0"
+set bit1_value = "$&bit1"
+set bit2_value = "$&bit2"
 
 * measure C1 between its plates and the phi2 time constant of each reference path
 * Take the current at the eps side, so that the bottom plate's parasitic to the substrate is not counted in C1.
@@ -114,10 +125,54 @@ set c_on_value = "$&c_on"
 alter Vphi2 dc = 0
 ac lin 1 100meg 100meg
 let c_off = imag(-i(Vtau_epsp)) / (2 * pi * 100e6)
+set c_off_value = "$&c_off"
 let c_top = $c_on_value - c_off - $c1_value
 let c_top_ff = c_top * 1e15
 echo "c_top_ff = $&c_top_ff"
 set c_top_value = "$&c_top"
+
+* read C_T at all eight codes and keep the largest
+* C1 comes from the reference side and C_T from eps, as at the corner's code.
+set c_top_max_value = 0
+setplot const
+let code = 0
+while code < 8
+  let b0 = (code - 2 * floor(code / 2)) * $vdd_value
+  let b1 = (floor(code / 2) - 2 * floor(code / 4)) * $vdd_value
+  let b2 = floor(code / 4) * $vdd_value
+  set code_value = "$&code"
+  alter Vtrim0 dc = $&b0
+  alter Vtrim1 dc = $&b1
+  alter Vtrim2 dc = $&b2
+  alter Vphi2 dc = $vdd_value
+  alter Vtau_refn acmag = 1
+  alter Vtau_epsp acmag = 0
+  ac lin 1 100meg 100meg
+  let c_code = -1 / (2 * pi * 100e6 * imag(1 / i(Vtau_epsp)))
+  set c_code_value = "$&c_code"
+  alter Vtau_refn acmag = 0
+  alter Vtau_epsp acmag = 1
+  ac lin 1 100meg 100meg
+  let c_top_code = imag(-i(Vtau_epsp)) / (2 * pi * 100e6) - $c_code_value
+  set c_on_value = "$&c_top_code"
+  alter Vphi2 dc = 0
+  ac lin 1 100meg 100meg
+  let c_top_code = $c_on_value - imag(-i(Vtau_epsp)) / (2 * pi * 100e6)
+  let c_top_code_ff = c_top_code * 1e15
+  echo "code $code_value: top plate $&c_top_code_ff fF"
+  let c_top_max = max($c_top_max_value, c_top_code)
+  set c_top_max_value = "$&c_top_max"
+  setplot const
+  let code = code + 1
+end
+let c_top_max_ff = $c_top_max_value * 1e15
+echo "c_top_max_ff = $&c_top_max_ff"
+
+* restore the corner's code
+alter Vtrim0 dc = $bit0_value
+alter Vtrim1 dc = $bit1_value
+alter Vtrim2 dc = $bit2_value
+alter Vtau_epsp acmag = 0
 
 * read the integrator's output capacitance at 1 GHz, where R_E hides C_I
 alter Iload acmag = 1
@@ -127,10 +182,32 @@ let c_out = imag(y_out) / (2 * pi * 1e9)
 let c_out_ff = c_out * 1e15
 echo "integrator_load_ff = $&c_out_ff"
 
-* compute the sampling term of both sides, 4kT Rin^2 (C1 + C_T) fs each
+* read CP at eps from a differential current at 1 MHz, with the integrator input, Rin and the idle switches
+alter Iload acmag = 0
+alter Icp acmag = 1
+ac lin 1 1meg 1meg
+let y_side = 2 / (v(EPSP) - v(EPSN))
+let cp = imag(y_side) / (2 * pi * 1e6)
+let cp_pf = cp * 1e12
+echo "cp_pf = $&cp_pf"
+
+* compute the pole at eps from the extracted Rin, C1, C_T and CP
+let pole_mhz = (1 / $rin_value + ($c1_value + $c_top_value) / tperiod) / (2 * pi * cp) / 1e6
+echo "pole_mhz = $&pole_mhz"
+
+* print the resistance at eps that the phi2 transfer sees in series, CP's trim switches included
+ac lin 1 1g 1g
+let eps_series = real((v(EPSP) - v(EPSN)) / 2)
+echo "eps_series_ohm = $&eps_series"
+alter Icp acmag = 0
+
+* compute the sampling terms of both sides, 4kT Rin^2 C fs each for C1 and for C_T
 * Each analysis starts a new plot, so scalars cross between them as variables.
-let sampling = sqrt(2 * 4 * boltzmann * $kelvin_value * $rin_value^2 * ($c1_value + $c_top_value) / tperiod * bandwidth)
-let sampling_uv = sampling * 1e6
+let sampling_c1 = sqrt(2 * 4 * boltzmann * $kelvin_value * $rin_value^2 * $c1_value / tperiod * bandwidth) * 1e6
+let sampling_ct = sqrt(2 * 4 * boltzmann * $kelvin_value * $rin_value^2 * $c_top_value / tperiod * bandwidth) * 1e6
+let sampling_uv = sqrt(sampling_c1^2 + sampling_ct^2)
+echo "noise_c1_uvrms = $&sampling_c1"
+echo "noise_ct_uvrms = $&sampling_ct"
 set sampling_value = "$&sampling_uv"
 
 * integrate the noise over the signal band
@@ -138,9 +215,15 @@ set sampling_value = "$&sampling_uv"
 let requivalent = tperiod / ($c1_value + $c_top_value)
 alterparam requivalent = $&requivalent
 reset
-noise v(OUTP,OUTN) Vin_diff dec 40 1k 2meg
+noise v(OUTP,OUTN) Vin_diff dec 40 1k 2meg 1
 let circuit_uv = inoise_total * 1e6
 echo "circuit_noise_uvrms = $&circuit_uv"
+
+* split the circuit term by device, Rin and the integrator instance
+* Each device's integrated input-referred noise adds in power to inoise_total. The front end's
+* switches, the quantizer and the bench's 50 ohm legs make up the rest.
+print all > noise_devices.txt
+shell python3 $ROOT/tests/noise_split.py noise_devices.txt
 
 * add the sampling term
 echo "sampling_noise_uvrms = $sampling_value"
