@@ -3,6 +3,7 @@ noise: in-band input-referred noise of the front end and integrator, with the ph
 .param period=3.90625n
 .param vcm=0.35 vrefp=0.65 vrefn=0.05
 .param requivalent=20k
+.param phi2_level={vdd}
 
 * supply and bench reference
 Vsupply VDD 0 {vdd}
@@ -37,6 +38,7 @@ Icp EPSN EPSP dc 0 ac 0
 
 * second front end for the transfer path
 * Both eps nodes are held, phi2 and SELP are on, so each reference source sees only C1 and its two switches.
+* With phi2 off it is in phi1, which holds the top plates at VCM as in the loop.
 Vhigh high 0 {vdd}
 Vtp tp 0 {vcm+0.01}
 Vtn tn 0 {vcm}
@@ -44,8 +46,9 @@ Vtau_refp tau_refp 0 dc {vrefp} ac 1
 Vtau_refn tau_refn 0 dc {vrefn} ac 1
 Vtau_epsp tau_epsp 0 dc {vcm} ac 0
 Vtau_epsn tau_epsn 0 {vcm}
-Vphi2 tau_phi2 0 {vdd}
-X4 tp tn tau_refp tau_refn cm_source tau_epsp tau_epsn low tau_phi2 high low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
+Vphi2 tau_phi2 0 {phi2_level}
+Vphi1 tau_phi1 0 {vdd-phi2_level}
+X4 tp tn tau_refp tau_refn cm_source tau_epsp tau_epsn tau_phi1 tau_phi2 high low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
 
 * integrator output load, read with a current into one output
 * The quantizer and the top level's wire estimate load it as in the loop.
@@ -54,6 +57,12 @@ X6 load_outp load_outn low load_bit load_bitb VDD 0 quantizer
 Cw_load_outp load_outp 0 10f
 Cw_load_outn load_outn 0 10f
 Iload 0 load_outp dc 0 ac 0
+
+* shunt every node with 1 Tohm
+* The bottom plates of the trim groups that are off, in CP and in the integrator's C_I, reach VSS
+* only by leakage. Without the shunts code 0 fell back to a transient operating point, and node
+* sets on those plates did not help.
+.option rshunt=1e12
 
 * circuit temperature for kT
 Btemperature temperature 0 V=temper
@@ -73,12 +82,8 @@ set rin_value = "$&rin"
 set kelvin_value = "$&kelvin"
 let supply = v(VDD)
 set vdd_value = "$&supply"
-let bit0 = v(TRIM0)
-let bit1 = v(TRIM1)
-let bit2 = v(TRIM2)
-set bit0_value = "$&bit0"
-set bit1_value = "$&bit1"
-set bit2_value = "$&bit2"
+let corner_code = (v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2)) / supply
+set corner_code_value = "$&corner_code"
 
 * measure C1 between its plates and the phi2 time constant of each reference path
 * Take the current at the eps side, so that the bottom plate's parasitic to the substrate is not counted in C1.
@@ -116,16 +121,25 @@ echo "rc_product = $&rc_product"
 set c1_value = "$&c1"
 
 * read the top plate's own capacitance C_T as what phi2 adds at eps beyond C1
+* Every later analysis follows a reset, and its sources are set after it, because reset restores
+* the deck's values. Started from the last solution instead, ngspice failed its gmin and source
+* stepping and fell back to a transient operating point.
+reset
 alter Vtau_refp acmag = 0
 alter Vtau_refn acmag = 0
 alter Vtau_epsp acmag = 1
 ac lin 1 100meg 100meg
 let c_on = imag(-i(Vtau_epsp)) / (2 * pi * 100e6)
 set c_on_value = "$&c_on"
-alter Vphi2 dc = 0
+
+* turn phi2 off and phi1 on
+alterparam phi2_level = 0
+reset
+alter Vtau_refp acmag = 0
+alter Vtau_refn acmag = 0
+alter Vtau_epsp acmag = 1
 ac lin 1 100meg 100meg
 let c_off = imag(-i(Vtau_epsp)) / (2 * pi * 100e6)
-set c_off_value = "$&c_off"
 let c_top = $c_on_value - c_off - $c1_value
 let c_top_ff = c_top * 1e15
 echo "c_top_ff = $&c_top_ff"
@@ -137,25 +151,25 @@ set c_top_max_value = 0
 setplot const
 let code = 0
 while code < 8
-  let b0 = (code - 2 * floor(code / 2)) * $vdd_value
-  let b1 = (floor(code / 2) - 2 * floor(code / 4)) * $vdd_value
-  let b2 = floor(code / 4) * $vdd_value
   set code_value = "$&code"
-  alter Vtrim0 dc = $&b0
-  alter Vtrim1 dc = $&b1
-  alter Vtrim2 dc = $&b2
-  alter Vphi2 dc = $vdd_value
-  alter Vtau_refn acmag = 1
-  alter Vtau_epsp acmag = 0
+  alterparam trim = $code_value
+  alterparam phi2_level = $vdd_value
+  reset
   ac lin 1 100meg 100meg
   let c_code = -1 / (2 * pi * 100e6 * imag(1 / i(Vtau_epsp)))
   set c_code_value = "$&c_code"
+  reset
+  alter Vtau_refp acmag = 0
   alter Vtau_refn acmag = 0
   alter Vtau_epsp acmag = 1
   ac lin 1 100meg 100meg
   let c_top_code = imag(-i(Vtau_epsp)) / (2 * pi * 100e6) - $c_code_value
   set c_on_value = "$&c_top_code"
-  alter Vphi2 dc = 0
+  alterparam phi2_level = 0
+  reset
+  alter Vtau_refp acmag = 0
+  alter Vtau_refn acmag = 0
+  alter Vtau_epsp acmag = 1
   ac lin 1 100meg 100meg
   let c_top_code = $c_on_value - imag(-i(Vtau_epsp)) / (2 * pi * 100e6)
   let c_top_code_ff = c_top_code * 1e15
@@ -169,10 +183,8 @@ let c_top_max_ff = $c_top_max_value * 1e15
 echo "c_top_max_ff = $&c_top_max_ff"
 
 * restore the corner's code
-alter Vtrim0 dc = $bit0_value
-alter Vtrim1 dc = $bit1_value
-alter Vtrim2 dc = $bit2_value
-alter Vtau_epsp acmag = 0
+alterparam trim = $corner_code_value
+reset
 
 * read the integrator's output capacitance at 1 GHz, where R_E hides C_I
 alter Iload acmag = 1
@@ -183,7 +195,7 @@ let c_out_ff = c_out * 1e15
 echo "integrator_load_ff = $&c_out_ff"
 
 * read CP at eps from a differential current at 1 MHz, with the integrator input, Rin and the idle switches
-alter Iload acmag = 0
+reset
 alter Icp acmag = 1
 ac lin 1 1meg 1meg
 let y_side = 2 / (v(EPSP) - v(EPSN))
@@ -196,10 +208,11 @@ let pole_mhz = (1 / $rin_value + ($c1_value + $c_top_value) / tperiod) / (2 * pi
 echo "pole_mhz = $&pole_mhz"
 
 * print the resistance at eps that the phi2 transfer sees in series, CP's trim switches included
+reset
+alter Icp acmag = 1
 ac lin 1 1g 1g
 let eps_series = real((v(EPSP) - v(EPSN)) / 2)
 echo "eps_series_ohm = $&eps_series"
-alter Icp acmag = 0
 
 * compute the sampling terms of both sides, 4kT Rin^2 C fs each for C1 and for C_T
 * Each analysis starts a new plot, so scalars cross between them as variables.
