@@ -1,68 +1,74 @@
 c1_codes: C1 between its plates and the top-plate capacitance at each trim code
 
 .param vcm=0.35 vrefp=0.65 vrefn=0.05
+.param phi2_level={vdd}
 
 * supply and bench reference
 Vsupply VDD 0 {vdd}
 Vcm_source cm_source 0 {vcm}
 
-* front end in phi2 with SELP on, its inputs at common mode
+* front end with SELP on, its inputs at common mode
 * The bottom plate is driven through VREFN and the current is read at eps, so the
-* bottom plate's parasitic to the substrate is not counted in C1.
+* bottom plate's parasitic to the substrate is not counted in C1. With phi2 off it is
+* in phi1, which holds the top plates at VCM as in the loop.
 Vlow low 0 0
 Vhigh high 0 {vdd}
-Vphi2 PHI2 0 {vdd}
+Vphi1 PHI1 0 {vdd-phi2_level}
+Vphi2 PHI2 0 {phi2_level}
 Vrefp_source VREFP 0 {vrefp}
 Vrefn_source VREFN 0 dc {vrefn} ac 1
 Vepsp EPSP 0 dc {vcm} ac 0
 Vepsn EPSN 0 {vcm}
-Vtrim0 TRIM0 0 0
-Vtrim1 TRIM1 0 0
-Vtrim2 TRIM2 0 0
-X1 cm_source cm_source VREFP VREFN cm_source EPSP EPSN low PHI2 high low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
+.include $ROOT/benches/trim.inc
+X1 cm_source cm_source VREFP VREFN cm_source EPSP EPSN PHI1 PHI2 high low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
+
+* shunt every node with 1 Tohm
+* The bottom plates of CP's trim groups that are off reach VSS only by leakage, and without
+* the shunts code 0 fell back to a transient operating point.
+.option rshunt=1e12
 
 .control
+* Every analysis follows a reset, and its sources are set after it, because reset restores the
+* deck's values. Started from the last solution instead, ngspice fell back to a transient
+* operating point.
 op
 let supply = v(VDD)
 set vdd_value = "$&supply"
+let corner_code = (v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2)) / supply
+set corner_code_value = "$&corner_code"
 setplot const
 let c1 = vector(8)
 let ctop = vector(8)
 
-* read eps with phi2 off, which leaves CP and Rin alone
-alter Vphi2 dc = 0
-alter Vrefn_source acmag = 0
-alter Vepsp acmag = 1
-ac lin 1 100meg 100meg
-let c_off = imag(-i(Vepsp)) / (2 * pi * 100e6)
-set c_off_value = "$&c_off"
-alter Vphi2 dc = $vdd_value
-setplot const
-
 * step through the codes
 let code = 0
 while code < 8
-  let b0 = (code - 2 * floor(code / 2)) * $vdd_value
-  let b1 = (floor(code / 2) - 2 * floor(code / 4)) * $vdd_value
-  let b2 = floor(code / 4) * $vdd_value
-  alter Vtrim0 dc = $&b0
-  alter Vtrim1 dc = $&b1
-  alter Vtrim2 dc = $&b2
+  set code_value = "$&code"
+  alterparam trim = $code_value
 
   * read C1 from the reference side's drive
-  alter Vrefn_source acmag = 1
-  alter Vepsp acmag = 0
+  alterparam phi2_level = $vdd_value
+  reset
   ac lin 1 100meg 100meg
   let c_between = -1 / (2 * pi * 100e6 * imag(1 / i(Vepsp)))
   set c_between_value = "$&c_between"
-  setplot const
 
   * read the top plate's own capacitance as what phi2 adds to eps beyond C1
+  reset
   alter Vrefn_source acmag = 0
   alter Vepsp acmag = 1
   ac lin 1 100meg 100meg
   let c_eps = imag(-i(Vepsp)) / (2 * pi * 100e6)
   set c_eps_value = "$&c_eps"
+
+  * read eps again in phi1
+  alterparam phi2_level = 0
+  reset
+  alter Vrefn_source acmag = 0
+  alter Vepsp acmag = 1
+  ac lin 1 100meg 100meg
+  let c_off = imag(-i(Vepsp)) / (2 * pi * 100e6)
+  set c_off_value = "$&c_off"
   setplot const
 
   let c1[code] = $c_between_value
@@ -73,8 +79,9 @@ while code < 8
   let code = code + 1
 end
 
-* compare each step with one unit
-let unit_ff = 12.2
+* compare each step with the corner's own mean step
+* The passives' corner scales every unit alike, and the code absorbs it.
+let step_mean_ff = (c1[7] - c1[0]) / 7 * 1e15
 let step_min_ff = 1e3
 let step_max_ff = 0
 let code = 1
@@ -86,11 +93,14 @@ while code < 8
 end
 let c1_code0_ff = c1[0] * 1e15
 let c1_code7_ff = c1[7] * 1e15
-let c_top_ff = ctop[3] * 1e15
-let step_error_ff = max(abs(step_max_ff - unit_ff), abs(step_min_ff - unit_ff))
+let c_top_code3_ff = ctop[3] * 1e15
+let c_top_max_ff = vecmax(ctop) * 1e15
+let step_error_ff = max(abs(step_max_ff - step_mean_ff), abs(step_min_ff - step_mean_ff))
 echo "c1_code0_ff = $&c1_code0_ff"
 echo "c1_code7_ff = $&c1_code7_ff"
-echo "c_top_code3_ff = $&c_top_ff"
+echo "c_top_code3_ff = $&c_top_code3_ff"
+echo "c_top_max_ff = $&c_top_max_ff"
+echo "step_mean_ff = $&step_mean_ff"
 echo "step_min_ff = $&step_min_ff"
 echo "step_max_ff = $&step_max_ff"
 echo "step_error_ff = $&step_error_ff"
