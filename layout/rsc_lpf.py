@@ -122,19 +122,24 @@ tap(side, "ptap1", 6.6, 116.0, "VSS")
 
 # Each trim group has its switch to TOP, its hold switch to VCM and its own riser to
 # the array, 3.5 um from the next group and with no shared rail, because coupling
-# between TOPP and a trim group shows up in the code steps.
-TRIM_SWITCH = {"TR0": (0.3, 0.3, 8.0), "TR1": (0.6, 0.3, 11.5), "TR2": (1.2, 0.3, 15.0)}
+# between TOPP and a trim group shows up in the code steps. The two wider switches
+# have two fingers with TOP on the middle strip.
+TRIM_SWITCH = {"TR0": (0.6, 1, 8.0), "TR1": (1.2, 2, 11.5), "TR2": (2.4, 2, 15.0)}
+HOLD_WIDTH = 0.3
 riser_x = {}
 riser_y = {}
-for index, (net, (width, hold_width, x0)) in enumerate(TRIM_SWITCH.items()):
-    transistor(side, "nmos", width, 0.13, 1, x0, ["TOP", None], "TRIM%d" % index)
-    transistor(side, "nmos", hold_width, 0.13, 1, x0 + 1.2, [None, "VCM"], "TRIMB%d" % index)
-    riser_x[net] = x0 + 2.6
-    riser_y[net] = ROW_TOP - width - 0.3
-    for strip_x, strip_top in ((x0 + 0.66, ROW_TOP - width), (x0 + 1.35, ROW_TOP - hold_width)):
+for index, (net, (width, fingers, x0)) in enumerate(TRIM_SWITCH.items()):
+    strips = ["TOP", None] if fingers == 1 else [None, "TOP", None]
+    transistor(side, "nmos", width, 0.13, fingers, x0, strips, "TRIM%d" % index)
+    hold_x = x0 + fingers * 0.51 + 0.7
+    transistor(side, "nmos", HOLD_WIDTH, 0.13, 1, hold_x, [None, "VCM"], "TRIMB%d" % index)
+    riser_x[net] = hold_x + 1.2
+    riser_y[net] = ROW_TOP - width / fingers - 0.3
+    plate_strips = [x0 + 0.15 + k * 0.51 for k, strip in enumerate(strips) if strip is None]
+    for strip_x, strip_top in [(x, ROW_TOP - width / fingers) for x in plate_strips] + [(hold_x + 0.15, ROW_TOP - HOLD_WIDTH)]:
         box(side, "m1", strip_x - 0.08, riser_y[net] - 0.145, strip_x + 0.08, strip_top + 0.2)
         stack(side, strip_x, riser_y[net], "m1", "m2")
-    box(side, "m2", x0 + 0.66, riser_y[net] - 0.15, riser_x[net], riser_y[net] + 0.15)
+    box(side, "m2", plate_strips[0], riser_y[net] - 0.15, riser_x[net], riser_y[net] + 0.15)
     stack(side, riser_x[net], riser_y[net], "m2", "m3")
 
 # place the bottom-plate switches and the local inverter
@@ -147,13 +152,13 @@ stubs["other_n"] = transistor(side, "nmos", 4, 0.13, 1, BX + 6.0, ["SELNB", "VSS
 tap(side, "ntap1", BX + 8.2, 116.0, "VDD")
 stubs["other_p"] = transistor(side, "pmos", 8, 0.13, 1, BX + 9.5, ["SELNB", "VDD"], "SELN")
 box(side, "nwell", BX + 7.96, 115.76, BX + 10.62, 126.31)
-selnb_x = transistor(side, "pmos", 80, 0.13, 8, BX + 14.3, ["VREFP", "BOT"] * 4 + ["VREFP"],
+selnb_x = transistor(side, "pmos", 100, 0.13, 10, BX + 14.3, ["VREFP", "BOT"] * 5 + ["VREFP"],
                      "SELNB", contact_x=BX + 14.06)
 # The VDD well stays under 3 um wide so that no buried layer is generated in it. The
 # VREFP well is wider, and its tap sits so that the tap's own nBuLay falls exactly
 # inside the generated one, which avoids slivers under NBL.a.
-tap(side, "ntap1", BX + 20.0, 116.0, "VREFP")
-box(side, "nwell", BX + 13.7, 114.76, BX + 22.24, 126.8)
+tap(side, "ntap1", BX + 21.0, 116.0, "VREFP")
+box(side, "nwell", BX + 13.7, 114.76, BX + 23.24, 126.8)
 
 # drive the VREFP switch gate from the inverter output on M3
 stack(side, selnb_x, ROW_TOP + 0.38, "m1", "m3")
@@ -200,20 +205,24 @@ for column in (0, 2):
     middle = (unit_x(1, column) + unit_x(0, column) + UNIT) / 2
     box(side, "m5", middle - 0.25, ARRAY_Y + UNIT, middle + 0.25, ARRAY_Y + ROW_PITCH)
 
-# run the trim lines 3 um apart on Metal5, nested so that no finger crosses another group
-line_y = {"TR0": sheet_top + 2.32, "TR1": sheet_top + 5.96, "TR2": sheet_top + 9.6}
+# cover each trim group with its own TopMetal1 sheet and take it from its first unit
+# to a Metal5 line just above the array
+# Lines 3 um up, reached by a TopMetal1 riser from every unit, put 4 to 6 fF on each group.
+line_y = {"TR0": sheet_top + 0.7, "TR1": sheet_top + 2.3, "TR2": sheet_top + 3.9}
 line_right = {}
 for row, pattern in PATTERN.items():
     for column, code in enumerate(pattern):
-        net = NET_OF[code]
         x = unit_x(row, column)
         y = ARRAY_Y + row * ROW_PITCH
-        center_x = x + UNIT / 2
         pcell(side, "cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"}, x, y)
-        if net != "TOP":
-            box(side, "tm1", center_x - 0.82, y + 1.4, center_x + 0.82, line_y[net] + 0.63)
-            topvia(side, center_x, line_y[net])
-            line_right[net] = center_x + 0.32
+upper_y = ARRAY_Y + ROW_PITCH
+for code, net in (("0", "TR0"), ("1", "TR1"), ("2", "TR2")):
+    first, last = PATTERN[1].index(code), PATTERN[1].rindex(code)
+    box(side, "tm1", unit_x(1, first) + 0.08, upper_y + 0.08, unit_x(1, last) + UNIT - 0.08, upper_y + UNIT - 0.08)
+    center_x = unit_x(1, first) + UNIT / 2
+    box(side, "tm1", center_x - 0.82, upper_y + 1.4, center_x + 0.82, line_y[net] + 0.63)
+    topvia(side, center_x, line_y[net])
+    line_right[net] = center_x + 0.32
 for net, y in line_y.items():
     box(side, "m5", riser_x[net] - 0.3, y - 0.32, line_right[net], y + 0.32)
     stack(side, riser_x[net], y, "m3", "m5")
@@ -221,7 +230,6 @@ for net, y in line_y.items():
 
 # cover the fixed units' top plates with one TopMetal1 sheet, the lower row and the upper three
 first_fixed = PATTERN[1].index("F")
-upper_y = ARRAY_Y + ROW_PITCH
 box(side, "tm1", unit_x(0, 0) + 0.08, ARRAY_Y + 0.08, unit_x(0, 9) + UNIT - 0.08, ARRAY_Y + UNIT - 0.08)
 box(side, "tm1", unit_x(1, first_fixed) + 0.08, upper_y + 0.08, unit_x(1, 9) + UNIT - 0.08, upper_y + UNIT - 0.08)
 box(side, "tm1", unit_x(1, first_fixed) + 0.08, ARRAY_Y + UNIT - 0.2, unit_x(0, 9) + UNIT - 0.08, upper_y + 0.2)

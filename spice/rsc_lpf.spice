@@ -120,13 +120,14 @@ XC1nt24 TRN2 BOTN cap_cmim w=2.75u l=2.75u
 
 * trim switches on the top-plate side
 * An on switch puts its channel and both junctions on the top plate, so each is only as wide
-* as a group R*C of about 0.12 ns at slow needs.
-XMtrp0 TOPP TRIM0 TRP0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMtrp1 TOPP TRIM1 TRP1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMtrp2 TOPP TRIM2 TRP2 VSS sg13_lv_nmos w=1.2u l=0.13u
-XMtrn0 TOPN TRIM0 TRN0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XMtrn1 TOPN TRIM1 TRN1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMtrn2 TOPN TRIM2 TRN2 VSS sg13_lv_nmos w=1.2u l=0.13u
+* as the phi2 path at code 7 and slow transistors needs. TOP takes the middle strip of the
+* two-finger switches.
+XMtrp0 TOPP TRIM0 TRP0 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMtrp1 TOPP TRIM1 TRP1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=2
+XMtrp2 TOPP TRIM2 TRP2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
+XMtrn0 TOPN TRIM0 TRN0 VSS sg13_lv_nmos w=0.6u l=0.13u
+XMtrn1 TOPN TRIM1 TRN1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=2
+XMtrn2 TOPN TRIM2 TRN2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
 
 * hold an off group's plate at VCM
 * A floating plate followed the bottom plate's swing down to -0.34 V at tt, which forward-biases its switch's junction.
@@ -161,14 +162,14 @@ XMxn TOPN PHI2 EPSN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * reference selection, BIT = 1 pulls the positive side down
 * In the phi2 path the VREFP switch counts about twice, because it charges the bottom plate's
-* own capacitance as well as C1, so it is twice as wide as before.
+* own capacitance as well as C1.
 XMfpn BOTP SELP VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=1     ; 76 ohm at slow
-XMfpp BOTP SELNB VREFP VREFP sg13_lv_pmos w=80u l=0.13u ng=8  ; 165 ohm at slow, 0.65 V of drive only
+XMfpp BOTP SELNB VREFP VREFP sg13_lv_pmos w=100u l=0.13u ng=10  ; 130 ohm at slow, 0.65 V of drive only
 XMfnn BOTN SELN VREFN VSS sg13_lv_nmos w=10u l=0.13u ng=1
-XMfnp BOTN SELPB VREFP VREFP sg13_lv_pmos w=80u l=0.13u ng=8
+XMfnp BOTN SELPB VREFP VREFP sg13_lv_pmos w=100u l=0.13u ng=10
 
 * local gate drive for the VREFP switches
-XMipp SELPB SELP VDD VDD sg13_lv_pmos w=8u l=0.13u     ; charges 120 fF of switch gate in 50 ps
+XMipp SELPB SELP VDD VDD sg13_lv_pmos w=8u l=0.13u
 XMipn SELPB SELP VSS VSS sg13_lv_nmos w=4u l=0.13u
 XMinp SELNB SELN VDD VDD sg13_lv_pmos w=8u l=0.13u
 XMinn SELNB SELN VSS VSS sg13_lv_nmos w=4u l=0.13u
