@@ -301,9 +301,9 @@ rail_points["VSS"].append(block_x)
 # place the CP trim switches to VSS and run their drains down on Metal4
 # Group 2 lies below the upper row, so its Metal4 passes under a group-1 unit.
 print("rsc_lpf: CP trim switches")
-CP_SWITCH = [(2, 10, 71.3, 106.55, 73.5, cp_origin(1, 2)[1] + CP_UNIT + 0.3),
-             (1, 5, 72.9, 107.1, 60.0, CP_TOP + 0.3),
-             (0, 2.5, 74.5, 107.65, 82.0, CP_TOP + 0.3)]
+CP_SWITCH = [(2, 4, 71.3, 106.55, 73.5, cp_origin(1, 2)[1] + CP_UNIT + 0.3),
+             (1, 2, 72.9, 107.1, 60.0, CP_TOP + 0.3),
+             (0, 1, 74.5, 107.65, 82.0, CP_TOP + 0.3)]
 for bit, width, x0, line_y_cp, drop_x, drop_y in CP_SWITCH:
     transistor(side, "nmos", width, 0.13, 1, x0, [None, "VSS"], "TRIM%d" % bit)
     strip_x = x0 + 0.15
@@ -312,6 +312,16 @@ for bit, width, x0, line_y_cp, drop_x, drop_y in CP_SWITCH:
     box(side, "m4", min(strip_x, drop_x) - 0.15, line_y_cp - 0.15, max(strip_x, drop_x) + 0.15, line_y_cp + 0.15)
     box(side, "m4", drop_x - 0.15, min(drop_y, line_y_cp) - 0.15, drop_x + 0.15, max(drop_y, line_y_cp) + 0.15)
     stack(side, drop_x, drop_y, "m4", "m5")
+
+# hold an off CP group's bottom plate at eps, from above the C1 array, and join it to the group's line
+CP_HOLD = [(1, 45.0, 107.1, 60.0), (0, 46.5, 107.65, 74.65), (2, 61.5, 106.55, 71.45)]
+for bit, x0, line_y_cp, line_start in CP_HOLD:
+    transistor(side, "nmos", HOLD_WIDTH, 0.13, 1, x0, [None, "EPS"], "TRIMB%d" % bit)
+    strip_x = x0 + 0.15
+    box(side, "m1", strip_x - 0.08, line_y_cp, strip_x + 0.08, ROW_TOP - HOLD_WIDTH + 0.2)
+    stack(side, strip_x, line_y_cp, "m1", "m4")
+    box(side, "m4", strip_x - 0.15, line_y_cp - 0.15, line_start + 0.15, line_y_cp + 0.15)
+tap(side, "ptap1", 47.8, 124.9, "VSS")
 
 # place Rin as 10, 5 and 5 kohm in a line above the gate buses
 print("rsc_lpf: input resistors")

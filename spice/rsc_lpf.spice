@@ -64,14 +64,24 @@ XCpnt22 EPSN CPN2 cap_cmim w=24.1u l=24.1u
 XCpnt23 EPSN CPN2 cap_cmim w=24.1u l=24.1u
 XCpnt24 EPSN CPN2 cap_cmim w=24.1u l=24.1u
 
+* hold an off CP group's bottom plate at eps, so that no plate floats
+XMhcpp0 CPP0 TRIMB0 EPSP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhcpp1 CPP1 TRIMB1 EPSP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhcpp2 CPP2 TRIMB2 EPSP VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhcpn0 CPN0 TRIMB0 EPSN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhcpn1 CPN1 TRIMB1 EPSN VSS sg13_lv_nmos w=0.3u l=0.13u
+XMhcpn2 CPN2 TRIMB2 EPSN VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * static CP trim switches to VSS
-* Each group's R*C stays under 0.2 ns, so the group is a plain capacitor up to several hundred MHz.
-XMcpp0 CPP0 TRIM0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XMcpp1 CPP1 TRIM1 VSS VSS sg13_lv_nmos w=5u l=0.13u
-XMcpp2 CPP2 TRIM2 VSS VSS sg13_lv_nmos w=10u l=0.13u
-XMcpn0 CPN0 TRIM0 VSS VSS sg13_lv_nmos w=2.5u l=0.13u
-XMcpn1 CPN1 TRIM1 VSS VSS sg13_lv_nmos w=5u l=0.13u
-XMcpn2 CPN2 TRIM2 VSS VSS sg13_lv_nmos w=10u l=0.13u
+* An off switch leaks into eps, and its channel noise reached 4 uV at fast transistors, slow
+* passives and 85 C with 10, 5 and 2.5 um. The group's R*C of 0.7 ns at slow only delays the
+* sharing of charge inside CP, so the switches are kept narrow.
+XMcpp0 CPP0 TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMcpp1 CPP1 TRIM1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMcpp2 CPP2 TRIM2 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMcpn0 CPN0 TRIM0 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMcpn1 CPN1 TRIM1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMcpn2 CPN2 TRIM2 VSS VSS sg13_lv_nmos w=4u l=0.13u
 
 * feedback capacitor C1, thirteen fixed units
 * Top plates face eps, so the bottom plate's larger parasitic hangs on the reference side.
