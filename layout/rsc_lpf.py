@@ -255,7 +255,7 @@ rail_points["BOT"].append(bot_x)
 # place CP as thirteen fixed units and trim groups of 1, 2 and 4, tops joined on TopMetal1
 print("rsc_lpf: pole capacitor CP")
 # The block keeps its top-left corner, where eps and VSS reach it, whatever the unit size.
-CP_UNIT, CP_GAP, CP_TOP = 24.1, 2.4, 105.6
+CP_UNIT, CP_GAP, CP_TOP = 24.3, 2.4, 105.6
 CP_PITCH = CP_UNIT + CP_GAP
 CP_PATTERN = ["F110", "2222", "FFFF", "FFFF", "FFFF"]
 CP_STRAP = (CP_UNIT / 2 - 6.0, CP_UNIT / 2 + 6.0)

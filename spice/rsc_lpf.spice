@@ -19,50 +19,51 @@ XMtn1 TAPN1 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
 XMtn2 TAPN2 TEST VCM VSS sg13_lv_nmos w=20u l=0.13u ng=2
 
 * pole capacitors CP, thirteen fixed units and trim units of 1, 2 and 4
-* The units scale with the RC code so that the pole at eps stays near 1 MHz. At code 3 the
-* sixteen units make 14.0 pF, and the integrator input and wiring bring eps to about 16.7 pF.
-XCpp1 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp2 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp3 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp4 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp5 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp6 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp7 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp8 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp9 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp10 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp11 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp12 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpp13 EPSP VSS cap_cmim w=24.1u l=24.1u
-XCpn1 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn2 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn3 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn4 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn5 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn6 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn7 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn8 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn9 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn10 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn11 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn12 EPSN VSS cap_cmim w=24.1u l=24.1u
-XCpn13 EPSN VSS cap_cmim w=24.1u l=24.1u
+* The units scale with the RC code, so the pole at eps, (1/Rin + (C1 + C_T)*fs)/(2*pi*CP),
+* stays near 1 MHz. At code 3 the sixteen units make 14.3 pF, and the integrator input,
+* the switches and the wiring bring eps to about 17.1 pF.
+XCpp1 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp2 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp3 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp4 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp5 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp6 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp7 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp8 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp9 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp10 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp11 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp12 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpp13 EPSP VSS cap_cmim w=24.3u l=24.3u
+XCpn1 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn2 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn3 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn4 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn5 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn6 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn7 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn8 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn9 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn10 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn11 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn12 EPSN VSS cap_cmim w=24.3u l=24.3u
+XCpn13 EPSN VSS cap_cmim w=24.3u l=24.3u
 
 * CP trim units, switched at the bottom plate
-XCppt01 EPSP CPP0 cap_cmim w=24.1u l=24.1u
-XCppt11 EPSP CPP1 cap_cmim w=24.1u l=24.1u
-XCppt12 EPSP CPP1 cap_cmim w=24.1u l=24.1u
-XCppt21 EPSP CPP2 cap_cmim w=24.1u l=24.1u
-XCppt22 EPSP CPP2 cap_cmim w=24.1u l=24.1u
-XCppt23 EPSP CPP2 cap_cmim w=24.1u l=24.1u
-XCppt24 EPSP CPP2 cap_cmim w=24.1u l=24.1u
-XCpnt01 EPSN CPN0 cap_cmim w=24.1u l=24.1u
-XCpnt11 EPSN CPN1 cap_cmim w=24.1u l=24.1u
-XCpnt12 EPSN CPN1 cap_cmim w=24.1u l=24.1u
-XCpnt21 EPSN CPN2 cap_cmim w=24.1u l=24.1u
-XCpnt22 EPSN CPN2 cap_cmim w=24.1u l=24.1u
-XCpnt23 EPSN CPN2 cap_cmim w=24.1u l=24.1u
-XCpnt24 EPSN CPN2 cap_cmim w=24.1u l=24.1u
+XCppt01 EPSP CPP0 cap_cmim w=24.3u l=24.3u
+XCppt11 EPSP CPP1 cap_cmim w=24.3u l=24.3u
+XCppt12 EPSP CPP1 cap_cmim w=24.3u l=24.3u
+XCppt21 EPSP CPP2 cap_cmim w=24.3u l=24.3u
+XCppt22 EPSP CPP2 cap_cmim w=24.3u l=24.3u
+XCppt23 EPSP CPP2 cap_cmim w=24.3u l=24.3u
+XCppt24 EPSP CPP2 cap_cmim w=24.3u l=24.3u
+XCpnt01 EPSN CPN0 cap_cmim w=24.3u l=24.3u
+XCpnt11 EPSN CPN1 cap_cmim w=24.3u l=24.3u
+XCpnt12 EPSN CPN1 cap_cmim w=24.3u l=24.3u
+XCpnt21 EPSN CPN2 cap_cmim w=24.3u l=24.3u
+XCpnt22 EPSN CPN2 cap_cmim w=24.3u l=24.3u
+XCpnt23 EPSN CPN2 cap_cmim w=24.3u l=24.3u
+XCpnt24 EPSN CPN2 cap_cmim w=24.3u l=24.3u
 
 * hold an off CP group's bottom plate at eps, so that no plate floats
 XMhcpp0 CPP0 TRIMB0 EPSP VSS sg13_lv_nmos w=0.3u l=0.13u
