@@ -23,8 +23,8 @@ Vepsn EPSN 0 {vcm}
 X1 cm_source cm_source VREFP VREFN cm_source EPSP EPSN PHI1 PHI2 high low low TRIM0 TRIM1 TRIM2 VDD 0 rsc_lpf
 
 * shunt every node with 1 Tohm
-* The bottom plates of CP's trim groups that are off reach VSS only by leakage, and without
-* the shunts code 0 fell back to a transient operating point.
+* Some nodes reach the rest only by leakage, and without the shunts code 0 fell back to a
+* transient operating point.
 .option rshunt=1e12
 
 .control
@@ -34,7 +34,7 @@ X1 cm_source cm_source VREFP VREFN cm_source EPSP EPSN PHI1 PHI2 high low low TR
 op
 let supply = v(VDD)
 set vdd_value = "$&supply"
-let corner_code = (v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2)) / supply
+let corner_code = floor((v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2)) / supply + 0.5)
 set corner_code_value = "$&corner_code"
 setplot const
 let c1 = vector(8)

@@ -59,9 +59,9 @@ Cw_load_outn load_outn 0 10f
 Iload 0 load_outp dc 0 ac 0
 
 * shunt every node with 1 Tohm
-* The bottom plates of the trim groups that are off, in CP and in the integrator's C_I, reach VSS
-* only by leakage. Without the shunts code 0 fell back to a transient operating point, and node
-* sets on those plates did not help.
+* Some nodes reach the rest only by leakage, among them the idle front end's top plates and the
+* plates of the integrator's C_I trim groups that are off. Without the shunts code 0 fell back to
+* a transient operating point, and node sets on those plates did not help.
 .option rshunt=1e12
 
 * circuit temperature for kT
@@ -82,7 +82,7 @@ set rin_value = "$&rin"
 set kelvin_value = "$&kelvin"
 let supply = v(VDD)
 set vdd_value = "$&supply"
-let corner_code = (v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2)) / supply
+let corner_code = floor((v(TRIM0) + 2 * v(TRIM1) + 4 * v(TRIM2)) / supply + 0.5)
 set corner_code_value = "$&corner_code"
 
 * measure C1 between its plates and the phi2 time constant of each reference path
@@ -232,9 +232,9 @@ noise v(OUTP,OUTN) Vin_diff dec 40 1k 2meg 1
 let circuit_uv = inoise_total * 1e6
 echo "circuit_noise_uvrms = $&circuit_uv"
 
-* split the circuit term by device, Rin and the integrator instance
-* Each device's integrated input-referred noise adds in power to inoise_total. The front end's
-* switches, the quantizer and the bench's 50 ohm legs make up the rest.
+* split the circuit term by device into Rin, the front end's switches and the integrator instance
+* Each device's integrated input-referred noise adds in power to inoise_total. The quantizer and
+* the bench's 50 ohm legs make up the rest.
 print all > noise_devices.txt
 shell python3 $ROOT/tests/noise_split.py noise_devices.txt
 
