@@ -236,7 +236,7 @@ echo "circuit_noise_uvrms = $&circuit_uv"
 * Each device's integrated input-referred noise adds in power to inoise_total. The quantizer and
 * the bench's 50 ohm legs make up the rest.
 print all > noise_devices.txt
-shell python3 $ROOT/tests/noise_split.py noise_devices.txt
+shell python3 $ROOT/benches/noise_split.py noise_devices.txt
 
 * add the sampling term
 echo "sampling_noise_uvrms = $sampling_value"
