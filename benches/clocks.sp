@@ -31,28 +31,28 @@ XMbitb_p bitb bitb_in vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u ng=1
 Xdut clk bit bitb phi1 phi2 selp seln clkq vdd 0 clock_gen
 
 * PHI1 load, the four reset switches of the front end
-XMl1a vcm phi1 vcm 0 sg13_lv_nmos w=5u l=0.13u ng=1
+XMl1a vcm phi1 vcm 0 sg13_lv_nmos w=3u l=0.13u ng=2
 XMl1b vcm phi1 vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1
-XMl1c vcm phi1 vcm 0 sg13_lv_nmos w=5u l=0.13u ng=1
+XMl1c vcm phi1 vcm 0 sg13_lv_nmos w=3u l=0.13u ng=2
 XMl1d vcm phi1 vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1
 * top-level wire estimate and the drawn front end's own PHI1 wiring
 Cl_phi1 phi1 0 {15f+31f}
 
 * PHI2 load, the two transfer switches
-XMl2a vcm phi2 vcm 0 sg13_lv_nmos w=10u l=0.2u ng=1
-XMl2b vcm phi2 vcm 0 sg13_lv_nmos w=10u l=0.2u ng=1
+XMl2a vcm phi2 vcm 0 sg13_lv_nmos w=8u l=0.13u ng=2
+XMl2b vcm phi2 vcm 0 sg13_lv_nmos w=8u l=0.13u ng=2
 Cl_phi2 phi2 0 {15f+26f}
 
 * SELP load, VREFN switch and the VREFP switch's local inverter
 XMlp vrefn selp vrefn 0 sg13_lv_nmos w=10u l=0.13u ng=1
-XMlp_n selp_out selp 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XMlp_p selp_out selp vdd_bench vdd_bench sg13_lv_pmos w=4u l=0.13u ng=1
+XMlp_n selp_out selp 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XMlp_p selp_out selp vdd_bench vdd_bench sg13_lv_pmos w=8u l=0.13u ng=1
 Cl_selp selp 0 {10f+18f}
 
 * SELN load, the same on the other side
 XMln vrefn seln vrefn 0 sg13_lv_nmos w=10u l=0.13u ng=1
-XMln_n seln_out seln 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XMln_p seln_out seln vdd_bench vdd_bench sg13_lv_pmos w=4u l=0.13u ng=1
+XMln_n seln_out seln 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+XMln_p seln_out seln vdd_bench vdd_bench sg13_lv_pmos w=8u l=0.13u ng=1
 Cl_seln seln 0 {10f+18f}
 
 * CLKQ load, quantizer clock input

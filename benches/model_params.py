@@ -218,9 +218,9 @@ def measure_rsc_lpf(corner, code):
 
     # C1, C_T and the phi2 path at every code
     figures = run_deck(corner, "rsc_codes", render("rsc_codes.sp", deck_values(corner, code)))
-    c_off = {side: figure(figures, f"c_off_{side}", "rsc_codes") for side in "pn"}
     r_phi2 = {}
     for k in CODES:
+        c_off = {side: figure(figures, f"c_off_{side}_{k}", "rsc_codes") for side in "pn"}
         c1 = {side: figure(figures, f"c1_{side}_{k}", "rsc_codes") for side in "pn"}
         c_on = {side: figure(figures, f"c_on_{side}_{k}", "rsc_codes") for side in "pn"}
         result[f"c1_{k}"] = agree(f"c1_{k}", c1["p"], c1["n"], 0.02)

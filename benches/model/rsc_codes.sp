@@ -26,20 +26,6 @@ Xfront cm_source cm_source VREFP VREFN cm_source EPSP EPSN low PHI2 high low low
 
 .control
 set num_threads=1
-let omega = 2 * pi * 100e6
-
-* read eps with phi2 off, CP and Rin alone
-alter Vphi2 dc = 0
-alter Vrefp_source acmag = 0
-alter Vrefn_source acmag = 0
-alter Vepsp acmag = 1
-alter Vepsn acmag = 1
-ac lin 1 100meg 100meg
-let c_off_p = imag(-i(Vepsp)) / omega
-let c_off_n = imag(-i(Vepsn)) / omega
-set c_off_p = "$&c_off_p"
-set c_off_n = "$&c_off_n"
-alter Vphi2 dc = @VDD@
 
 let code = 0
 while code < 8
@@ -50,6 +36,20 @@ while code < 8
   alter Vtrim1 dc = $&b1
   alter Vtrim2 dc = $&b2
   set code = "$&code"
+
+  * read eps with phi2 off, CP at this code and Rin alone
+  * CP is trimmed by the same code, so what phi2 adds is read against the same code's CP.
+  alter Vphi2 dc = 0
+  alter Vrefp_source acmag = 0
+  alter Vrefn_source acmag = 0
+  alter Vepsp acmag = 1
+  alter Vepsn acmag = 1
+  ac lin 1 100meg 100meg
+  let c_off_p = imag(-i(Vepsp)) / (2 * pi * 100e6)
+  let c_off_n = imag(-i(Vepsn)) / (2 * pi * 100e6)
+  echo "c_off_p_$code = $&c_off_p"
+  echo "c_off_n_$code = $&c_off_n"
+  alter Vphi2 dc = @VDD@
 
   * drive both references, read C1 and the series resistance at eps
   alter Vrefp_source acmag = 1
@@ -80,7 +80,5 @@ while code < 8
   echo "c_on_n_$code = $&c_on_n"
   let code = $code + 1
 end
-echo "c_off_p = $c_off_p"
-echo "c_off_n = $c_off_n"
 .endc
 .end
