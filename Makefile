@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := loop loop_dc quantizer clocks cmfb noise startup c1_codes offset model agree selftest logic flow
 
-.PHONY: all test unit signoff layout extracted $(BENCHES) crossings curves clean
+.PHONY: all test unit signoff layout extracted $(BENCHES) crossings curves typical-params clean
 
 # convert a -6 dBFS sine at typical
 all: loop
@@ -60,6 +60,10 @@ crossings: extracted
 	echo "make: crossings rows"; cat build/crossings/spec/table.md || status=1; \
 	echo "make: crossings figures"; $(PYTHON) crossings/tables.py || status=1; \
 	exit $$status
+
+# regenerate the model tests' typical parameters from the tt block simulations
+typical-params: extracted
+	$(PYTHON) benches/write_typical_params.py
 
 # draw the datasheet's curves from the model parameters of the last sign-off run
 curves:
