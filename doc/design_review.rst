@@ -249,3 +249,68 @@ This case was found by the loop bench at slow, not by reading the plan. The plan
      - major
      - BIT is read at the rising edge of CLK that closes its cycle, where it always equals the bit fed back. The datasheet tells the user to register it there.
      - row ``conversion`` (loop bench, every corner), which reads BIT there and prints the late decisions
+
+Margins of the built modulator
+------------------------------
+
+The built modulator was reviewed as a whole: a clean-clone CI run, the quantizer at slow with its real clock driver, the integrator's operating points and DC transfer at five corners, the model one non-ideality at a time, and the README followed as a new user would. The changes to the plan that followed (the pole at eps, C_T, the integrator's headroom and the model) were then reviewed by reading and with numpy, by a reviewer given only the requirements and the plan. The cases below are the ones that the front end, the integrator and the model answer. The quantizer's clock, the self-test edge and the clean clone are answered with the quantizer and self-test timing work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 8 26 18
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - sndr-ceiling
+     - Model at fast, one non-ideality at a time. The loop's floor is 68.2 dB without noise. C_T of 52 to 82 fF moved the pole at eps to 0.96, 1.18 and 1.41 MHz at slow, tt and fast, cost 0.7 dB of floor and added 14% to the noise power, and the integrator added 25.3 µV.
+     - major
+     - C_T is cut to 21 to 31 fF at the corners' codes and at most 35 fF at every code, and CP is trimmed with the code so that the pole stays within 1.5% of 1 MHz. The integrator's share of the noise stays at about 24 µV against its 20 µV budget, which is listed as open.
+     - rows ``sndr``, ``sndr_slow_hot``, ``sndr_typical_hot``, ``c_top``, ``pole`` and ``integrator_noise``; the noise bench prints the split
+   * - sndr-scatter
+     - Three pooled seeds scatter by about ±0.23 dB and single seeds by 0.4 dB, so a 0.08 dB miss and two of five attempts lay inside the scatter.
+     - major
+     - The model bench pools 12 fixed seeds, with and without jitter, and prints the lowest and highest seed. Design options are compared on the same seeds.
+     - model bench (``sndr_seed_min_db``, ``sndr_seed_max_db``)
+   * - model-noise-level
+     - Nothing held the model's noise level. A first reading of an in-band SNR 0.8 dB above the set density was not confirmed by a rerun.
+     - minor
+     - A unit test runs the model with a known input noise density and compares the in-band noise through the project's spectrum code.
+     - ``tests/test_model_noise.py``
+   * - integrator-headroom
+     - At fast with the outputs at VCM the PMOS cascode had 6.5 mV of saturation margin and the sinks sat in triode. The gain fell from 52.3 dB at balance to 47.1 dB at ±0.15 V of differential output, and the model kept a balanced r_o up to a hard clip.
+     - major
+     - Not fixed. At 85 °C the kit's vdss stays at or above 0.13 V a device, so with the outputs at 0.35 V neither side of the output has room for two devices each 25 mV into saturation at the swing ends. The case stays open in ``signoff/pending``, with the attempts in ``doc/failures.md``. The model takes the corner's large-signal transfer from a DC sweep and steps its state equations.
+     - rows ``integrator_saturation`` and ``integrator_gain_swing`` (cmfb bench, every corner); cmfb bench at the crossings
+   * - swing-headroom
+     - Each output moves ±75 mV at ±0.15 V differential, so a device with 50 mV of margin at balance is 25 mV into triode at the peak.
+     - major
+     - The margin is judged at both ends of the swing, at least 25 mV for every device.
+     - row ``integrator_saturation``
+   * - op-fallback
+     - The noise, c1_codes and integrator_cmfb benches reached their operating points only through ngspice's transient fallback, so .noise and .ac ran at a point that may not have settled. The noise row then held by 0.26 µV at slow.
+     - major
+     - Each deck gives node sets from its known state, and the noise estimate is held at 67 µV, 3 µV inside the limit.
+     - no fallback note in the sign-off run; row ``noise_margin``
+   * - lock-fast-code
+     - The fast corner ran at code 7 (Rin·C1·fs of 1.031) while the nearest code, which the model's calibration picks, is 6.
+     - minor
+     - The locked fast corner runs at code 6.
+     - row ``rc_product``
+   * - pole-trim
+     - With CP fixed, the loaded pole spans 0.81 to 1.33 MHz over the rppd and MIM spread at the nearest code, because the code corrects Rin·C1 but not Rin·CP.
+     - major
+     - CP is trimmed by the same code, with its nominal set from the loaded formula.
+     - row ``pole`` at every corner
+   * - slow-hot-budget
+     - Slow passives at 85 °C, code 0. Rin 41.7, C1 41.3, C_T 18.5 and integrator 20 µV give 64.7 µV, and a 68.2 to 68.5 dB floor then gives 66.1 to 66.3 dB.
+     - major
+     - C_T and the integrator together are held to about 17 µV there.
+     - row ``sndr_slow_hot``; noise bench split at slow and 85 °C
+   * - fast-code
+     - Code 6 is nearest at fast only while the RC factor stays above 0.8205, and the first drawn front end gave 0.8244, so a redraw could cross it.
+     - minor
+     - The rc_product row at the locked code catches a code that is off.
+     - row ``rc_product``

@@ -142,3 +142,47 @@ The clean-clone CI run on commit 91377d1 read the loop bench's SINAD at slow as 
 ## Parallel layout runs
 
 The fault copies of the CI run on commit 91377d1 drew their layouts at the same time, and two of them failed, because the kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and deletes it after loading. Each layout run now has a temporary folder of its own under build/tmp.
+
+## Model on Verilator
+
+The model first compiled in Verilator and stopped with "r_in is missing", because Verilator's $sscanf returns -1 when the text ends before every conversion is filled. Five more differences between Verilator and Icarus came up while the model was made to give the same bits in both. Verilator read $realtime as whole nanoseconds inside a longer expression, so the clock edges landed at 3, 7 and 11 ns; the model and the testbench now copy $realtime into a real first. $rtoi returns 32 bits, so the jittered clock stopped after 549 periods (2^31 fs); a longint cast mends it. Verilator stopped with an internal error on that cast inside a delay expression, so the value is computed into a variable first. Icarus stopped on a string queue declared inside an automatic task, which moved to module level, read "\r" as the letter r, which dropped the leading r of names such as r_in, and allows no inout argument on a function, so the noise generator is written as tasks. The model's own seeded generator replaces $dist_normal, and both simulators now give the same bits over 3,000 clocks with noise and 10 ps of jitter (tests/test_model_simulators.py).
+
+## Model step size
+
+The first fixed-step scheme applied the charging through Rin before the φ2 share and took the step's mean eps as a trapezoid, which is first order in the step. Ts/64 and Ts/1024 then differed by 3.4 mV on a 45 mV rms integrator output within 100 clocks, and the SNDR at fast moved from 65.97 to 66.14 dB between Ts/64 and Ts/256. The charging is now split in two halves around the share, the share's mean over the step is exact, and the integrator's current runs as a ramp taken again at the predicted end of the step. Ts/64 then lies within 87 uV of Ts/1024 and Ts/128 within 21 uV. Over 12 seeds the SNDR at Ts/64 and Ts/128 reads 66.631 and 66.656 dB on the typical parameters, but 66.149 and 65.983 dB at fast, because the bits of the two step sizes part after a few thousand clocks and one seed scatters by 0.36 dB. Over seeds 1 to 200 at fast they read 66.023 and 66.012 dB (model helper runs on the fast parameters of the first drawn core).
+
+## Integrator gain and current in the model
+
+The model's gm·r_o from the integrator's DC tables disagreed with the swept small-signal gain by 19% in self-test sample 14 (1210 against 1015), because each deck of the extraction draws its own mismatch (the balance reads -0.15 mV in one deck and -0.47 mV in the other). The extraction's consistency check allows 40% in mismatch samples and keeps 15% at nominal.
+
+## Integrator saturation at 85 C
+
+Every integrator device was to stay at least 25 mV into saturation with each output at 0.35 ± 0.075 V. At 85 C the kit's vdss does not fall below about 0.13 V for any device, however wide, so two saturated NMOS under the output need at least 0.31 V where the low swing end leaves 0.275 V, and above the output the pair and its cascode need the pair's Vsg less 75 mV to cover two saturation voltages, 0.292 V against at least 0.317 V at fast. The cmfb bench reads the worst margin as -36.2 mV at tt (NMOS cascode), -26.0 mV at slow and -93.9 mV at fast (sinks). Four attempts on the schematic did not reach it. A narrower pair (320 um) with wider cascodes (240 um) still left the top 13 mV short and raised the integrator's noise to 33.3 uV and its load to 245 fF. Removing the NMOS cascode and its boost frees the bottom but leaves 35.2 dB of DC gain at fast. A folded cascode with its output common mode at 0.5 V met every margin (25.5 mV at fast, 27.4 mV at ss and 85 C) with 54.3 dB of gain at the swing ends, but the quantizer's decision at slow then reads 1.34 ns against 0.8 ns (0.79, 0.89 and 0.98 ns at 0.35, 0.42 and 0.45 V). A resistor level shift back to 0.35 V at the ports loaded the core with about 30 kohm and left 36.4 dB. The row stays open, and it needs a change across blocks: an NMOS-input quantizer with the integrator's output common mode near 0.5 V.
+
+## Integrator noise at 85 C
+
+The integrator's share of the in-band noise at 85 C reads 26.9, 29.3 and 25.3 uV at tt, slow and fast against 20 uV with the first drawn front end. The input pair alone gives 22.9, 25.7 and 20.1 uV, about 45% thermal, 40% flicker and 15% gate-induced noise. The thermal part follows gm, which the loop sets through gm·Ts/C_I, and the flicker part needs gate area, which adds input capacitance and gate-induced noise. Three sizings were simulated in the noise bench's own deck with the integrator's schematic in place. A pair 0.5 um long with wider boost devices read 26.6, 29.3 and 24.6 uV and lost gm at slow. A pair twice as wide with the reference retuned for the same gm read 25.9, 28.9 and 23.7 uV, and 24.6, 27.3 and 22.6 uV with the front end's CP lowered by the added 2.2 pF, but cost 15 degrees of the integrator's phase at 86 MHz. A pair four times as wide read 23.3, 26.2 and 21.2 uV with an input of 9.3 pF a side. Longer or shorter degeneration resistors moved the share by less than 0.4 uV between 6 and 12 um and raised it beyond. Reaching 20 uV needs 1.5 to 2 times the pair's gm with C_I and R_E scaled, which takes the modulator over its 1.2 mW at typical, so the row stays open with its best figure.
+
+## Integrator's common-mode bench at fast
+
+The integrator's own cmfb deck opened the common-mode loop by forcing the sinks' gate node at its operating-point value, and at fast its operating point fell back to a transient one. The loop is now opened with a 1 F capacitor behind 1 Tohm, which shorts the node in every AC run and leaves the DC solution alone, so the opened loop converges as the closed one does. The phase margin is unchanged (60.29 against 60.30 degrees at fast). The swing-end search diverged when the common-mode loop latched under a fault patch, so it now gives up beyond 20 mV at the input and reports the gain there as failing.
+
+## Top-plate capacitance of the first drawn front end
+
+C_T read 68, 52 and 82 fF at tt, slow and fast, against 35 fF. The φ2 switch at L = 0.2 um put about 27 fF of channel on the top plate, the 2, 4 and 8 um trim switches up to 37 fF at code 7, and the top-plate spine around the array 11 fF to the substrate. The φ2 switch is now 8 um at minimum length in two fingers with the top plate on the shared middle strip, the top reset is 3 um in two fingers, the trim switches are 0.6, 1.2 and 2.4 um with 0.3 um holders, the top plate runs on a short Metal2 bus under its switches, and each trim group has its own TopMetal1 sheet with its line just above the array. C_T reads 27.8, 20.7 and 31.3 fF at the corners' codes and 32.4 fF at most over every code. The 15 to 20 fF aim is met only at slow, because the φ2 switch (about 12 fF) is held at its width by the φ2 path at slow transistors and code 7.
+
+## φ2 path at slow transistors and code 7
+
+A first cut with 0.3, 0.6 and 1.2 um top-plate trim switches read 1064 ohm of φ2 path at ss with bcs passives, −40 C and code 7, against 890 ohm. The trim switches are now twice as wide, and the VREFP switch is 100 um, because the bench counts it about twice (it charges the bottom plate's own capacitance as well as C1). The path reads 847 ohm there (τ = Ts/20.8) and 685 ohm at slow.
+
+## Noise from off CP trim switches
+
+With 10, 5 and 2.5 um switches under the CP trim groups, an off group added 4.0 uV at ff with wcs passives, 85 C and code 0, and a holder to eps alone left 3.8 uV, because the noise is the off switch's own leakage. Switches of 4, 2 and 1 um bring it to 2.0 uV, about 0.03 uV on the total. Their series resistance at eps is at most 1.2 ohm against the 262 to 847 ohm φ2 path.
+
+## Transient operating points of the noise and C1 code benches
+
+Both decks reached their operating points only through ngspice's transient fallback. Each analysis started from the previous solution after an alter, the second front end's top plates float while φ2 is off, and some nodes reach the rest only through leakage. Node sets did not help. Each analysis now follows a reset with alterparam, φ1 is on while φ2 is off, and rshunt of 1 Tohm gives every node a path. No fallback note is printed at tt, slow or fast.
+
+## Model extraction with a trimmed CP
+
+Once CP followed the code, the model bench stopped at every corner with C_T at code 1 read as 733 fF, because the extraction read eps with φ2 off at code 0 alone and subtracted it at every code. It now reads eps with φ2 off at each code.
