@@ -31,9 +31,9 @@ XMbitb_p bitb bitb_in vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.13u ng=1
 Xdut clk bit bitb phi1 phi2 selp seln clkq vdd 0 clock_gen
 
 * PHI1 load, the four reset switches of the front end
-XMl1a vcm phi1 vcm 0 sg13_lv_nmos w=3u l=0.13u ng=2
+XMl1a vcm phi1 vcm 0 sg13_lv_nmos w=3u l=0.25u ng=2
 XMl1b vcm phi1 vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1
-XMl1c vcm phi1 vcm 0 sg13_lv_nmos w=3u l=0.13u ng=2
+XMl1c vcm phi1 vcm 0 sg13_lv_nmos w=3u l=0.25u ng=2
 XMl1d vcm phi1 vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1
 * top-level wire estimate and the drawn front end's own PHI1 wiring
 Cl_phi1 phi1 0 {15f+31f}

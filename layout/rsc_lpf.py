@@ -117,7 +117,7 @@ stubs = {}
 print("rsc_lpf: top-plate switches")
 eps_x = 2.0
 transistor(side, "nmos", 8, 0.13, 2, 3.0, ["EPS", "TOP", "EPS"], "PHI2")
-transistor(side, "nmos", 3, 0.13, 2, 4.9, ["VCM", "TOP", "VCM"], "PHI1")
+transistor(side, "nmos", 3, 0.25, 2, 4.9, ["VCM", "TOP", "VCM"], "PHI1")
 tap(side, "ptap1", 6.6, 116.0, "VSS")
 
 # Each trim group has its switch to TOP, its hold switch to VCM and its own riser to

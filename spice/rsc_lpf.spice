@@ -160,9 +160,12 @@ XMib2n TRIMB2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * phi1 reset of both plates to VCM
 * The bottom plate swings 0.3 V and carries the reference switches' drains, so its switch is
 * the wider one. The top plate takes the middle strip of its switch to halve its junction.
-XMrtp TOPP PHI1 VCM VSS sg13_lv_nmos w=3u l=0.13u ng=2
+* The bottom plate's reset kicks the top plate up to about 0.59 V at slow, where a minimum-length
+* switch has only 0.1 V of drive against VCM. L = 0.25 um has a lower threshold and clears the kick
+* within phi1, and its channel is off in phi2, so C_T does not grow.
+XMrtp TOPP PHI1 VCM VSS sg13_lv_nmos w=3u l=0.25u ng=2
 XMrbp BOTP PHI1 VCM VSS sg13_lv_nmos w=10u l=0.13u
-XMrtn TOPN PHI1 VCM VSS sg13_lv_nmos w=3u l=0.13u ng=2
+XMrtn TOPN PHI1 VCM VSS sg13_lv_nmos w=3u l=0.25u ng=2
 XMrbn BOTN PHI1 VCM VSS sg13_lv_nmos w=10u l=0.13u
 
 * phi2 transfer into eps
