@@ -186,3 +186,7 @@ Both decks reached their operating points only through ngspice's transient fallb
 ## Model extraction with a trimmed CP
 
 Once CP followed the code, the model bench stopped at every corner with C_T at code 1 read as 733 fF, because the extraction read eps with φ2 off at code 0 alone and subtracted it at every code. It now reads eps with φ2 off at each code.
+
+## Top-plate reset at slow
+
+With the reworked front end the loop_dc bench read a ones density of 0.6482 at slow for +0.25 of full scale, against 0.605 to 0.645. The plate voltages of that run showed why. In φ1 the bottom plate's reset moves it 0.3 V within about 0.2 ns and kicks the top plate up to 0.59 V, and the 3 um minimum-length top reset, with its source at VCM and 0.1 V of drive at ss and −40 C, brought it only to 0.385 V by the end of φ1. A kick downwards clears fast, so the residue depends on the last bit. On the extracted netlist, a bottom reset twice as wide or a VREFP switch of 60 um read 0.6432, and a top reset twice as wide read 0.6332 but took C_T at fast to 34.4 fF. The top reset at L = 0.25 um, with the lower threshold of a longer channel and the same junction, reads 0.6281 and leaves C_T at 32.4 fF, because its channel is off in φ2. It was drawn at that length.
