@@ -12,6 +12,9 @@ sys.path.insert(0, ROOT)
 from measure import spectrum  # noqa: E402
 from model.run_model import simulate  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from test_model import read_settings  # noqa: E402
+
 TYPICAL = os.path.join(ROOT, "tests", "cases", "model_params_typical.txt")
 FULL_SCALE_V = 0.6
 PERIOD_S = 1 / 256e6
@@ -20,15 +23,6 @@ TRIM = 3
 SEEDS = range(1, 9)
 # 2.8 mV rms over the band, about 30 dB above the loop's own quantization noise
 DENSITY = 2e-6
-
-
-def read_settings(path=TYPICAL):
-    settings = {}
-    for line in open(path):
-        fields = line.split("#")[0].split()
-        if fields:
-            settings[fields[0]] = float(fields[1])
-    return settings
 
 
 def test_in_band_noise_follows_the_density(tmp_path):
