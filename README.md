@@ -2,7 +2,7 @@
 
 A second-order, single-bit continuous-time delta-sigma modulator for a radio's baseband receive channel on IHP SG13G2, with sg13_lv devices from 1.08 to 1.32 V and -40 to 85 C. It digitises a 2 MHz band at 256 MS/s (OSR 64), with a full scale of ±0.6 V differential set by the reference (VREFP - VREFN).
 
-Its front end is a combined RC and switched-capacitor low-pass filter (RSC-LPF). The input reaches the summing node eps through 20 kohm rppd resistors, and the 1-bit feedback reaches it through a 0.195 pF switched MIM capacitor C1, so Rin·C1 = Ts. CP and the integrator's input put 16 pF on each eps, which places the pole there at 1 MHz. A three-bit code TRIM scales C1 and the integrator's capacitor C_I together by (13 + TRIM)/16, so that the chip's RC calibration can hold Rin·C1·fs within ±3.7% of 1 over the spread of rppd and MIM. Because eps only takes a small charge step each clock, no amplifier has to settle the feedback, and the feedback charge does not depend on clock jitter. A Gm-C integrator with a resistor R_E in series with its capacitor forms the second pole and compensates the loop delay, and a StrongARM latch with an SR latch quantizes.
+Its front end is a combined RC and switched-capacitor low-pass filter (RSC-LPF). The input reaches the summing node eps through 20 kohm rppd resistors, and the 1-bit feedback reaches it through a 0.195 pF switched MIM capacitor C1, so Rin·C1 = Ts. CP and the integrator's input put about 16.7 pF on each eps, which places the pole there, (1/Rin + (C1 + C_T)·fs)/(2π·CP), at 1 MHz. C_T is the top plate's own capacitance, reset with C1 and shared with eps each clock. A three-bit code TRIM scales C1, CP and the integrator's capacitor C_I together by (13 + TRIM)/16, so that the chip's RC calibration can hold Rin·C1·fs within ±3.7% of 1 and the pole within 2% of 1 MHz over the spread of rppd and MIM. Because eps only takes a small charge step each clock, no amplifier has to settle the feedback, and the feedback charge does not depend on clock jitter. A Gm-C integrator with a resistor R_E in series with its capacitor forms the second pole and compensates the loop delay, and a StrongARM latch with an SR latch quantizes.
 
 ```
             Rin 10k     5k       5k       eps
@@ -20,11 +20,11 @@ The negative side is the mirror image, with the references crossed.
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacitors. The front end (rsc_lpf) and the integrator (gmc_integrator) are drawn by KLayout scripts in `layout/` from the kit's PCells, and every bench simulates them from their extracted layouts. The quantizer and the clock generator stay schematics with estimated wire loads. The top level `modulator` only wires the four blocks.
 
-The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the ones of BIT with the inputs shorted to VCM and raises PASS for a count within 2048 ± 128. It is taken through the kit's stock OpenROAD flow by `flow/run.sh`, and it is not part of the transistor-level macro, since it is held clear during conversion (`doc/failures.md` gives the cost that ruled it out of the transistor decks). The real-number model (`model/modulator_model.sv`) has the modulator's ports, PASS included, and takes its parameters from block simulations at each corner (`benches/model_params.py`). The datasheet is `doc/datasheet.md`.
+The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the ones of BIT with the inputs shorted to VCM and raises PASS for a count within 2048 ± 128. It is taken through the kit's stock OpenROAD flow by `flow/run.sh`, and it is not part of the transistor-level macro, since it is held clear during conversion (`doc/failures.md` gives the cost that ruled it out of the transistor decks). The real-number model (`model/modulator_model.sv`) has the modulator's ports, PASS included, and takes its parameters from block simulations at each corner (`benches/model_params.py`), among them the integrator's output current against eps and against its output voltage from a DC sweep. It steps its state equations at Ts/64, landing on every clock event, and gives the same bits in Verilator, which the model bench uses, and in Icarus, which runs it with the self-test logic. The model tests' typical parameters (`tests/cases/model_params_typical.txt`) are written by `make typical-params`. The datasheet is `doc/datasheet.md`.
 
 | drawn block | area | layout |
 |---|---|---|
-| rsc_lpf | 29117 um² | `doc/rsc_lpf_layout.png` |
+| rsc_lpf | 36883 um² | `doc/rsc_lpf_layout.png` |
 | gmc_integrator | 39308 um² | `doc/gmc_integrator_layout.png` |
 
 | port | direction | description |
@@ -33,7 +33,7 @@ The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the
 | VREFP, VREFN, VCM | analog in | reference, 0.65, 0.05 and 0.35 V |
 | CLK | in | 256 MHz clock, 0 to VDD |
 | TEST | in | self-test mode, active high; shorts both taps of each Rin to VCM |
-| TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 3 nominal; set from the chip's RC calibration (0 with slow passives, 6 with fast in the model bench, whose nearest code it is; the fast transistor corner runs at 7) |
+| TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 3 nominal; set from the chip's RC calibration (0 with slow passives, 6 with fast) |
 | BIT | out | bitstream, 1 when the input is positive; register it on the rising edge of CLK |
 | PASS | out | self-test result from the self-test logic, low until its count is complete |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -81,7 +81,7 @@ With the trim, a -6 dBFS sine reads 0.472 of full scale at tt, 0.493 at slow and
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff extract` runs Magic and Netgen to extract the drawn blocks. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is the list of what is not met or not built. The Python packages are in `requirements.txt`.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff extract` runs Magic and Netgen to extract the drawn blocks. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which is the list of what is not met or not built. The Python packages are in `requirements.txt`.
 
 ## Use
 
@@ -92,7 +92,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout` | draws rsc_lpf and gmc_integrator into `build/gds/` |
 | `make extracted` | extracts both drawn blocks and merges their identical fingers into `build/merged/`, the netlists that the benches simulate |
 | `make curves` | draws the datasheet's curves (`doc/*.png`) from the model parameters of the last sign-off run |
-| `make crossings` | runs the block benches once at three crossed corners, outside sign-off (`doc/crossings.md`) |
+| `make crossings` | runs the block benches once at four crossed corners, outside sign-off (`doc/crossings.md`) |
+| `make typical-params` | rewrites the model tests' typical parameters from the tt block simulations |
 | `make test` | runs the unit tests, draws and extracts the core, and runs `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 The loop bench takes about 12 minutes a corner on the extracted core and the loop_dc bench about 4, and a whole `signoff run signoff/modulator.toml` about 40 minutes on 8 cores, since the corners and the 16 mismatch samples of the offset and self-test benches run side by side, and the faults rerun their rows at every corner.
