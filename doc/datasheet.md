@@ -2,7 +2,7 @@
 
 The modulator is a second-order, single-bit continuous-time delta-sigma modulator for the baseband receive channel of a radio on IHP SG13G2. It digitises a 2 MHz band at 256 MS/s (OSR 64) into a bitstream, with a full scale of ±0.6 V differential set by the reference (VREFP − VREFN). It runs on sg13_lv devices from 1.08 to 1.32 V and from −40 to 85 °C.
 
-Its front end is a combined RC and switched-capacitor low-pass filter (RSC-LPF). The input reaches the summing node eps through 20 kΩ rppd resistors, and the 1-bit feedback reaches it as a charge from a switched MIM capacitor C1 with Rin·C1 = Ts. About 16 pF on each eps places the filter's pole at 1 MHz, so the feedback leaves only a small step at eps each clock, the input is filtered before it is sampled, and the feedback charge does not depend on clock jitter. A Gm-C integrator with a resistor R_E in series with its capacitor C_I forms the second pole and compensates the loop delay, and a StrongARM latch with an SR latch quantizes at the rising edge of an internal clock CLKQ.
+Its front end is a combined RC and switched-capacitor low-pass filter (RSC-LPF). The input reaches the summing node eps through 20 kΩ rppd resistors, and the 1-bit feedback reaches it as a charge from a switched MIM capacitor C1 with Rin·C1 = Ts. About 16.7 pF on each eps places the filter's pole at 1 MHz, so the feedback leaves only a small step at eps each clock, the input is filtered before it is sampled, and the feedback charge does not depend on clock jitter. A Gm-C integrator with a resistor R_E in series with its capacitor C_I forms the second pole and compensates the loop delay, and a StrongARM latch with an SR latch quantizes at the rising edge of an internal clock CLKQ.
 
 ```
             Rin 10k     5k       5k       eps
@@ -25,7 +25,7 @@ The negative side is the mirror image, with the references crossed. The IP is de
 | INP, INN | analog in | differential input, common mode 0.35 V, ±0.6 V differential full scale |
 | VREFP, VREFN, VCM | analog in | reference, 0.65, 0.05 and 0.35 V |
 | CLK | in | 256 MHz clock, 0 to VDD |
-| TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 0 to 7, 3 nominal; C1 and C_I scale together by (13 + TRIM)/16 |
+| TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 0 to 7, 3 nominal; C1, CP and C_I scale together by (13 + TRIM)/16 |
 | TEST | in | self-test mode, active high; shorts both taps of each Rin to VCM; must be low at power-up, and low clears the self-test logic |
 | BIT | out | bitstream, 1 when the input is positive; valid from 1.6 ns after the rising edge of CLK until the next rising edge, for at least 1 mV at the quantizer |
 | PASS | out | self-test result from the self-test logic; low until its count is complete |
@@ -48,7 +48,7 @@ BIT changes once each clock, after CLKQ. Register it on the rising edge of CLK t
 
 ## Setting TRIM
 
-Rin is an rppd resistor and C1 a MIM capacitor, and each spreads by about ±10% over the process. The chip's RC calibration measures the same resistor and capacitor types and sets TRIM to the code whose Rin·C1·fs is nearest to 1. The code scales C1 and C_I together, so it also holds gm·Ts/C_I and R_E·C_I, because the integrator's bias makes gm track 1/R. Leave TRIM static while the modulator runs.
+Rin is an rppd resistor and C1 a MIM capacitor, and each spreads by about ±10% over the process. The chip's RC calibration measures the same resistor and capacitor types and sets TRIM to the code whose Rin·C1·fs is nearest to 1. The code scales C1, CP and C_I together, so it also holds the pole at eps, gm·Ts/C_I and R_E·C_I, because the integrator's bias makes gm track 1/R. Leave TRIM static while the modulator runs.
 
 | passives | code that calibration picks (model bench, CI run on commit 27d78dc) | Rin·C1·fs at that code |
 |---|---|---|
@@ -56,7 +56,7 @@ Rin is an rppd resistor and C1 a MIM capacitor, and each spreads by about ±10% 
 | slow (rppd and MIM high) | 0 | 0.966 |
 | fast (rppd and MIM low) | 6 | 0.979 |
 
-At fast passives the code nearest to 1 is 6 (0.979), where the sign-off corner's own transistor benches run at code 7 (1.031). Both lie within ±3.7% of 1.
+The transistor benches of each corner run at the same code. Every code leaves Rin·C1·fs within ±3.7% of 1.
 
 ## Self-test
 
@@ -116,7 +116,7 @@ The front end and the integrator are drawn by KLayout scripts from the kit's par
 
 | block | size | area |
 |---|---|---|
-| rsc_lpf | 220 × 132 µm | 29117 µm² |
+| rsc_lpf | 220 × 168 µm | 36883 µm² |
 | gmc_integrator | 229 × 172 µm | 39308 µm² |
 
 ![rsc_lpf layout](rsc_lpf_layout.png)
