@@ -190,3 +190,7 @@ Once CP followed the code, the model bench stopped at every corner with C_T at c
 ## Top-plate reset at slow
 
 With the reworked front end the loop_dc bench read a ones density of 0.6482 at slow for +0.25 of full scale, against 0.605 to 0.645. The plate voltages of that run showed why. In φ1 the bottom plate's reset moves it 0.3 V within about 0.2 ns and kicks the top plate up to 0.59 V, and the 3 um minimum-length top reset, with its source at VCM and 0.1 V of drive at ss and −40 C, brought it only to 0.385 V by the end of φ1. A kick downwards clears fast, so the residue depends on the last bit. On the extracted netlist, a bottom reset twice as wide or a VREFP switch of 60 um read 0.6432, and a top reset twice as wide read 0.6332 but took C_T at fast to 34.4 fF. The top reset at L = 0.25 um, with the lower threshold of a longer channel and the same junction, reads 0.6281 and leaves C_T at 32.4 fF, because its channel is off in φ2. It was drawn at that length.
+
+## R_E fault at slow with the trimmed loop
+
+The clean-clone CI run on commit 60f847c failed one item: the r_e_shorted_sndr fault turned no run of the SNDR row from pass to fail, because its model runs stopped at slow. At slow the code is 0, so no C_I trim unit is on, and with R_E shorted every fixed unit sits straight on the output. The model's extraction then fits the output impedance with C_I of -94 fF and stops. A fit without a series branch (C_I of zero, the whole capacitance as c_out) was tried on a patched copy. It read the slow corner correctly, but the model then refused a C_I of zero at the code in use, and at slow and 85 C the fit put 0.21 pF behind 39.7 kohm, outside its range. It was not kept. At tt the same fault takes the model's SNDR to 39.47 dB, and r_e_shorted_cmfb catches the same patch at every corner, so the SNDR entry of the fault is listed in `signoff/pending`.
