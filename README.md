@@ -40,44 +40,49 @@ The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit 27d78dc (2026-12-23): `.ci/run` in a fresh clone with an empty HOME and nothing beside it, which runs `make test` and so `signoff run` on every configuration, took 34 minutes on 8 cores and exited 0. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 7 for the transistor benches); the model bench picks its own code from the simulated Rin·C1 as the chip's calibration would (3, 0 and 6). The noise row is judged at 85 C at each corner.
+Every figure below comes from the clean-clone CI run on commit a05216e (2026-12-24): `.ci/run` in a fresh clone with an empty HOME and the shared lock beside it, which runs `make test` and so `signoff run` on every configuration. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists, and each SNDR pools 12 fixed noise seeds of 65536 points. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 6). The noise rows are judged at 85 C at each corner.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 65536 points, three noise seeds pooled (dB) | model | model, extracted core | 66.57 | 67.51 | 65.92 | at least 66 (**not met** at fast) |
-| same, slow passives and transistors at 85 C (dB) | model | model, extracted core | | 66.31 | | at least 66 |
-| alias rejection, tone at fs + 1 MHz (dB) | model | model, extracted core | 51.60 | 53.49 | 50.65 | at least 44 (stretch 47) |
-| SNDR loss at 10 ps rms clock jitter (dB) | model | model, extracted core | -0.16 | 0.43 | 0.17 | at most 1 (stretch) |
-| self-test count move for 5 mV of offset, against 4096·5·Vos/1.2 V | model | model, extracted core | 1.066 | 1.066 | 1.078 | 0.9 to 1.1 |
-| ones density error, model against transistors, DC 0 / +0.25 / -0.25 of full scale | agree | model and extracted core | 0 / 0 / 0 | 0.005 / 0.005 / 0 | 0 / 0 / 0.005 | at most 0.02 |
-| self-test ones counted, 16 mismatch samples | selftest | model and logic | 2038 to 2054 | | | 1920 to 2176 |
-| SINAD, -6 dBFS sine at 1 MHz, BIT read at the rising edge of CLK (dB) | loop | extracted core | 54.67 | 53.43 | 54.09 | at least 40 |
-| decisions that settled after the falling edge of CLK, of 799 | loop | extracted core | 0 | 1 | 0 | printed only, no row |
-| peak residue at eps (mV) | loop | extracted core | 14.39 | 13.24 | 17.85 | at most 80 |
-| power, supply and reference (mW) | loop | extracted core | 0.861 | | | at most 1.5, at tt |
-| ones density, DC input of +0.25 of full scale | loop_dc | extracted core | 0.623 | 0.628 | 0.618 | 0.605 to 0.645 |
-| C1 plates against their references at the end of φ2, BIT = 1 / BIT = 0 (mV) | loop | extracted core | 0.053 / 0.052 | 0.883 / 0.833 | 0.048 / 0.048 | at most 3 |
-| margin from BIT settled to φ2 rising (ns) | loop | extracted core | 1.503 | 0.740 | 1.682 | at least 0.3 |
-| lowest voltage on a trim unit's plate (V) | loop | extracted core | 0.251 | 0.275 | 0.242 | at least -0.3 |
+| SNDR, -6 dBFS, 12 seeds pooled (dB) | model | model, extracted core | 67.28 | 67.42 | 66.61 | at least 66 |
+| lowest to highest seed (dB) | model | model, extracted core | 66.58 to 67.98 | 66.94 to 68.55 | 65.84 to 67.09 | printed only |
+| same, at 85 C (dB) | model | model, extracted core | 66.82 | 66.67 | | at least 66 (project rows at tt and slow) |
+| alias rejection, tone at fs + 1 MHz (dB) | model | model, extracted core | 53.55 | 53.86 | 53.85 | at least 44 (stretch 47) |
+| SNDR loss at 10 ps rms clock jitter (dB) | model | model, extracted core | 0.03 | 0.24 | -0.18 | at most 1 (stretch) |
+| self-test count move for 5 mV of offset, against 4096·5·Vos/1.2 V | model | model, extracted core | 1.008 | 1.031 | 1.031 | 0.9 to 1.1 |
+| ones density error, model against transistors, DC 0 / +0.25 / -0.25 of full scale | agree | model and extracted core | 0 / 0 / 0 | 0 / 0.005 / 0 | 0 / 0.005 / 0.005 | at most 0.02 |
+| self-test ones counted, 16 mismatch samples | selftest | model and logic | 2039 to 2054 | | | 1920 to 2176 |
+| SINAD, -6 dBFS sine at 1 MHz, BIT read at the rising edge of CLK (dB) | loop | extracted core | 53.84 | 53.33 | 54.51 | at least 40 |
+| peak residue at eps (mV) | loop | extracted core | 14.66 | 13.90 | 13.56 | at most 80 |
+| power, supply and reference (mW) | loop | extracted core | 0.886 | | | at most 1.5, at tt |
+| ones density, DC input of +0.25 of full scale | loop_dc | extracted core | 0.623 | 0.633 | 0.628 | 0.605 to 0.645 |
+| C1 plates against their references at the end of φ2, BIT = 1 / BIT = 0 (mV) | loop | extracted core | 0.232 / 0.230 | 1.077 / 1.073 | 0.020 / 0.020 | at most 3 |
+| margin from BIT settled to φ2 rising (ns) | loop | extracted core | 1.490 | 0.881 | 1.656 | at least 0.3 |
+| lowest voltage on a trim unit's plate (V) | loop | extracted core | 0.110 | 0.119 | 0.146 | at least -0.3 |
 | quantizer decision, 1 mV (ns) | quantizer | schematic | 0.394 | 0.795 | 0.257 | at most 0.8 |
-| CMFB phase margin (deg) | cmfb | extracted integrator | 74.2 | 76.8 | 61.7 | at least 50 |
-| integrator DC gain, quantizer load in place (dB) | cmfb | extracted integrator | 60.64 | 62.64 | 52.34 | at least 50 (project row) |
-| in-band input noise at 85 C (uVrms, estimate) | noise | extracted core | 67.09 | 69.74 | 64.63 | at most 70 |
-| φ2 path resistance at the corner's code (ohm) | noise | extracted front end | 452 | 866 | 315 | at most 890 |
-| Rin·C1·fs at the corner's code | noise | extracted front end | 0.999 | 0.966 | 1.031 | 0.96 to 1.04 |
-| C1 between its plates at code 3 (fF) | noise | extracted front end | 195.06 | | | 185.25 to 204.75, at tt |
-| integrator output load (fF) | noise | extracted integrator | 167.1 | 160.1 | 178.0 | at most 185 (C_I/18) |
-| largest C1 step error over the eight codes (fF) | c1_codes | extracted front end | 0.13 | 1.14 | 1.26 | at most 2 |
+| CMFB phase margin (deg) | cmfb | extracted integrator | 74.2 | 76.9 | 60.3 | at least 50 |
+| integrator DC gain at balance (dB) | cmfb | extracted integrator | 60.64 | 62.64 | 52.34 | at least 50 (project row) |
+| integrator DC gain at ±0.15 V of differential output (dB) | cmfb | extracted integrator | 59.55 | 62.39 | 47.11 | at least 50 (project row, **not met** at fast) |
+| worst integrator device into saturation at the swing ends (mV) | cmfb | extracted integrator | -36.2 | -26.0 | -93.9 | at least 25 (project row, **not met**) |
+| in-band input noise at 85 C (uVrms, estimate) | noise | extracted core | 64.52 | 66.72 | 61.15 | at most 70, project row at most 67 |
+| its split at 85 C: Rin / C1 sampling / C_T sampling / integrator (uVrms) | noise | extracted core | 41.4 / 40.3 / 15.1 / 24.2 | 43.5 / 41.8 / 14.4 / 24.6 | 39.2 / 37.7 / 14.5 / 23.8 | integrator at most 20 (project row, **not met**) |
+| largest C_T over the eight codes (fF) | noise | extracted front end | 31.4 | 27.2 | 32.2 | at most 35 |
+| pole at eps at the corner's code (MHz) | noise | extracted core | 1.002 | 0.988 | 1.014 | 0.9 to 1.1 |
+| φ2 path resistance at the corner's code (ohm) | noise | extracted front end | 334 | 684 | 262 | at most 890 |
+| Rin·C1·fs at the corner's code | noise | extracted front end | 1.005 | 0.975 | 0.985 | 0.96 to 1.04 |
+| C1 between its plates at code 3 (fF) | noise | extracted front end | 196.33 | | | 185.25 to 204.75, at tt |
+| integrator output load (fF) | noise | extracted integrator | 167.1 | 160.0 | 178.1 | at most 185 (C_I/18) |
+| largest C1 step error against the corner's mean step (fF) | c1_codes | extracted front end | 0.18 | 0.52 | 0.16 | at most 2 |
 | bias settling after the supply ramp (us) | startup | extracted integrator | 0 | 0 | 0 | at most 5 |
-| non-overlap gap (ps) | clocks | schematic | 227 | 363 | 159 | at least 80 |
-| narrowest φ2 (ns) | clocks | schematic | 1.725 | 1.593 | 1.795 | at least 1.5 |
+| non-overlap gap (ps) | clocks | schematic | 220 | 353 | 153 | at least 80 |
+| narrowest φ2 (ns) | clocks | schematic | 1.721 | 1.592 | 1.790 | at least 1.5 |
 | integrator offset, largest of 16 mismatch samples (mV) | offset | extracted integrator | 0.51 | | | at most 5, at tt |
 
 The self-test logic's own rows run once, with no analog corner: its Icarus testbench made 78 checks with no failure (logic bench), and the stock OpenROAD flow routed it with no route or antenna violation and worst slacks of 0.362 ns setup and 0.247 ns hold at the slow corner, and 0.336 and 0.093 ns at the fast corner, with a 5% derate (flow bench).
 
-The SNDR row misses 66 dB only at fast, by 0.08 dB. Without thermal noise the model reads 68.28 dB there (a single run by hand on this run's parameters), so the quantization floor and the thermal noise share the shortfall. The gain-boosted integrator raised the DC gain at fast from 45.0 to 52.3 dB, which moved the fast figure from 65.28 to 65.92 dB and brought tt and slow passives at 85 C over the line. `doc/failures.md` records the five attempts, and `signoff/pending` lists the row. The jitter loss lies within the scatter of the three-seed estimate, so it reads slightly negative at tt. The loop bench reads BIT at the rising edge of CLK that closes each cycle, where it equals the bit fed back; at slow one decision in 799 settled after the falling edge (`doc/failures.md`, Late decisions at the slow corner). The quantizer's offset is printed by the offset bench for the model and judged by no row: over the same 16 samples it lies between -14.9 and 11.7 mV. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling term 4kT·Rin²·(C1 + C_T)·fs of each side, where C_T is the top plate's own capacitance read by the same bench. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
+The SNDR row is met at every corner with at least 0.6 dB to spare, after C_T was cut from 52 to 82 fF to at most 32 fF and CP was trimmed with the code, which holds the pole at eps within 1.5% of 1 MHz. Three project rows on the integrator stay open, each with its attempts in `doc/failures.md`. With the outputs at 0.35 V, neither side of an output has room at 85 C for two devices each 25 mV into saturation at the ends of ±75 mV, so the saturation row is missed at every corner and the gain at the swing ends at fast. The integrator's share of the noise is about 24 uV against 20 uV, because its input pair alone gives 20 to 26 uV at the gm that the loop needs. The SNDR entry of the R_E fault is listed as well, because the fault's model runs stop at slow, while its CMFB entry catches the same patch at every corner. `signoff/pending` lists all four. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling terms 4kT·Rin²·C1·fs and 4kT·Rin²·C_T·fs of each side. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
 
-With the trim, a -6 dBFS sine reads 0.472 of full scale at tt, 0.493 at slow and 0.455 at fast in the loop bench of the same run.
+With the trim, a -6 dBFS sine reads 0.470 of full scale at tt, 0.496 at slow and 0.478 at fast in the loop bench of the same run, before the band-limit filter's gain at the tone is divided out.
 
 ## Tools
 
@@ -100,5 +105,4 @@ The loop bench takes about 12 minutes a corner on the extracted core and the loo
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it. The run named above is the last one: it printed SIGNOFF PASS for rsc_lpf and gmc_integrator and SIGNOFF OPEN for the modulator, whose open items are the SNDR rows, the R_E fault's entry on the SNDR row and the schematic-only CMFB fault, all listed in `signoff/pending`.
-
+`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it but the shared lock. The run named above printed SIGNOFF PASS for rsc_lpf and gmc_integrator and SIGNOFF OPEN for the modulator, whose open items are the integrator's saturation, swing-gain and noise rows and the R_E fault's SNDR entry, all listed in `signoff/pending` with the two listed misses of the model's step tests. It took about 40 minutes on 8 cores. The unit tests took 3.5 minutes and the integrator's own spec rows 5 minutes, and most of the rest is the modulator's sign-off, where the loop bench's three corners (about 12 minutes each, side by side) and the faults' reruns take the longest.

@@ -50,11 +50,11 @@ BIT changes once each clock, after CLKQ. Register it on the rising edge of CLK t
 
 Rin is an rppd resistor and C1 a MIM capacitor, and each spreads by about ±10% over the process. The chip's RC calibration measures the same resistor and capacitor types and sets TRIM to the code whose Rin·C1·fs is nearest to 1. The code scales C1, CP and C_I together, so it also holds the pole at eps, gm·Ts/C_I and R_E·C_I, because the integrator's bias makes gm track 1/R. Leave TRIM static while the modulator runs.
 
-| passives | code that calibration picks (model bench, CI run on commit 27d78dc) | Rin·C1·fs at that code |
+| passives | code that calibration picks (model bench, CI run on commit a05216e) | Rin·C1·fs at that code |
 |---|---|---|
-| typical | 3 | 0.999 |
-| slow (rppd and MIM high) | 0 | 0.966 |
-| fast (rppd and MIM low) | 6 | 0.979 |
+| typical | 3 | 1.006 |
+| slow (rppd and MIM high) | 0 | 0.974 |
+| fast (rppd and MIM low) | 6 | 0.985 |
 
 The transistor benches of each corner run at the same code. Every code leaves Rin·C1·fs within ±3.7% of 1.
 
@@ -68,33 +68,34 @@ The production tester checks the modulator without a signal source. The procedur
 4. Read PASS. It is high when the count lies within 2048 ± 128 (1920 to 2176).
 5. Lower TEST to clear the logic. A new rising edge of TEST starts a fresh count.
 
-With the taps shorted, eps is driven from VCM through the last 5 kΩ section and the short, so the integrator's input offset Vos reaches the count as about 5·Vos against the full scale. A positive offset lowers the count by about 4096·5·Vos/(2·0.6 V), and the window holds an offset of up to about 7.5 mV. The model's run with 5 mV of added offset moves the count by 1.066, 1.066 and 1.078 times that figure at tt, slow and fast (row self_test_gain, 0.9 to 1.1, CI run on commit 27d78dc).
+With the taps shorted, eps is driven from VCM through the last 5 kΩ section and the short, so the integrator's input offset Vos reaches the count as about 5·Vos against the full scale. A positive offset lowers the count by about 4096·5·Vos/(2·0.6 V), and the window holds an offset of up to about 7.5 mV. The model's run with 5 mV of added offset moves the count by 1.008, 1.031 and 1.031 times that figure at tt, slow and fast (row self_test_gain, 0.9 to 1.1, CI run on commit a05216e).
 
 ## Performance
 
-Every figure here comes from the clean-clone CI run on commit 27d78dc (2026-12-23), which ran `signoff run` on every configuration. The source column says whether a figure comes from the model, from the transistors with the front end and integrator extracted from their layouts (the quantizer and clock generator are schematics with estimated wire loads), or from a schematic. The corners are tt (1.2 V, 27 °C), slow (ss transistors, high rppd and MIM, 1.08 V, −40 °C) and fast (ff, low rppd and MIM, 1.32 V, 85 °C). Noise is judged at 85 °C at each corner.
+Every figure here comes from the clean-clone CI run on commit a05216e (2026-12-24), which ran `signoff run` on every configuration. The source column says whether a figure comes from the model, from the transistors with the front end and integrator extracted from their layouts (the quantizer and clock generator are schematics with estimated wire loads), or from a schematic. The corners are tt (1.2 V, 27 °C), slow (ss transistors, high rppd and MIM, 1.08 V, −40 °C) and fast (ff, low rppd and MIM, 1.32 V, 85 °C). Noise is judged at 85 °C at each corner.
 
 | figure | source | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| SNDR at −6 dBFS, 1 MHz, 2 MHz band (dB) | model | model | 66.57 | 67.51 | 65.92 | ≥ 66, **not met** at fast |
-| SNDR at −6 dBFS, slow corner at 85 °C (dB) | model | model | | 66.31 | | ≥ 66 |
-| alias rejection, tone at fs + 1 MHz (dB) | model | model | 51.60 | 53.49 | 50.65 | ≥ 44 |
-| SNDR loss at 10 ps rms clock jitter (dB) | model | model | −0.16 | 0.43 | 0.17 | ≤ 1, stretch |
+| SNDR at −6 dBFS, 1 MHz, 2 MHz band, 12 seeds pooled (dB) | model | model | 67.28 | 67.42 | 66.61 | ≥ 66 |
+| SNDR at −6 dBFS at 85 °C (dB) | model | model | 66.82 | 66.67 | | ≥ 66 |
+| alias rejection, tone at fs + 1 MHz (dB) | model | model | 53.55 | 53.86 | 53.85 | ≥ 44 |
+| SNDR loss at 10 ps rms clock jitter (dB) | model | model | 0.03 | 0.24 | −0.18 | ≤ 1, stretch |
 | ones density, model against transistors, worst of 0 and ±0.25 of full scale | model and extracted | agree | 0 | 0.005 | 0.005 | ≤ 0.02 |
-| SINAD at −6 dBFS, 799 clocks, sine fit, BIT read at the rising edge of CLK (dB) | extracted | loop | 54.67 | 53.43 | 54.09 | ≥ 40 |
-| peak residue at eps (mV) | extracted | loop | 14.39 | 13.24 | 17.85 | ≤ 80 |
-| power, supply and reference (mW) | extracted | loop | 0.861 | | | ≤ 1.5 at tt |
-| in-band input noise at 85 °C (µVrms, estimate) | extracted | noise | 67.09 | 69.74 | 64.63 | ≤ 70 |
+| SINAD at −6 dBFS, 799 clocks, sine fit, BIT read at the rising edge of CLK (dB) | extracted | loop | 53.84 | 53.33 | 54.51 | ≥ 40 |
+| peak residue at eps (mV) | extracted | loop | 14.66 | 13.90 | 13.56 | ≤ 80 |
+| power, supply and reference (mW) | extracted | loop | 0.886 | | | ≤ 1.5 at tt |
+| in-band input noise at 85 °C (µVrms, estimate) | extracted | noise | 64.52 | 66.72 | 61.15 | ≤ 70 |
+| pole at eps (MHz) | extracted | noise | 1.002 | 0.988 | 1.014 | 0.9 to 1.1 |
 | quantizer decision for 1 mV (ns) | schematic | quantizer | 0.394 | 0.795 | 0.257 | ≤ 0.8 |
-| CMFB phase margin (degrees) | extracted | cmfb | 74.2 | 76.8 | 61.7 | ≥ 50 |
-| integrator DC gain (dB) | extracted | cmfb | 60.64 | 62.64 | 52.34 | ≥ 50, project row |
+| CMFB phase margin (degrees) | extracted | cmfb | 74.2 | 76.9 | 60.3 | ≥ 50 |
+| integrator DC gain at balance / at ±0.15 V of output (dB) | extracted | cmfb | 60.6 / 59.5 | 62.6 / 62.4 | 52.3 / 47.1 | ≥ 50 |
 | bias settling after a 10 µs supply ramp (µs) | extracted | startup | 0 | 0 | 0 | ≤ 5 |
 | integrator input offset, worst of 16 mismatch samples (mV) | extracted | offset | 0.51 | | | ≤ 5 at tt |
-| self-test count, 16 mismatch samples | model and logic | selftest | 2038 to 2054 | | | 1920 to 2176 |
+| self-test count, 16 mismatch samples | model and logic | selftest | 2039 to 2054 | | | 1920 to 2176 |
 | self-test logic checks, failures | RTL in Icarus | logic | 78, 0 | | | ≥ 10, 0 |
 | self-test logic worst setup / hold slack, routed, 5% derate (ns) | flow | flow | | 0.362 / 0.247 | 0.336 / 0.093 | ≥ 0 |
 
-The model's SNDR is 0.08 dB short of 66 dB at fast and meets it at tt, at slow and at slow passives with 85 °C. Without thermal noise it reads 68.28 dB at fast, so the quantization floor and the thermal noise share the shortfall. The integrator's gain-boosted cascodes hold its DC gain at 52.3 dB or more at every corner. The noise figure is an estimate from .noise with each switched capacitor replaced by a noiseless resistor, plus the computed sampling term of C1 and its top plate. The jitter loss lies within the scatter of the three-seed SNDR estimate, which is why it reads negative at tt. The SINAD of the transistor loop is measured over only 799 clocks with a 129-tap filter, so it moves by one to two dB between runs that differ only in simulator tolerance. It is a check that the circuit converts, and the model gives the SNDR.
+The model's SNDR pools 12 fixed noise seeds, whose single figures span 66.58 to 67.98 dB at tt, 66.94 to 68.55 dB at slow and 65.84 to 67.09 dB at fast. The noise at 85 °C splits into Rin (39 to 43 µV), C1 sampling (38 to 42 µV), sampling on C1's top-plate capacitance (14 to 15 µV) and the integrator (about 24 µV). The integrator's gain at the ends of ±0.15 V of output falls below 50 dB at fast, because its PMOS cascode leaves saturation there, and the model carries that through the integrator's DC transfer, which it takes from each corner's block simulation. The noise figure is an estimate from .noise with each switched capacitor replaced by a noiseless resistor, plus the computed sampling terms of C1 and its top plate. The jitter loss lies within the scatter of the SNDR estimate, which is why it reads negative at fast. The SINAD of the transistor loop is measured over only 799 clocks with a 129-tap filter, so it moves by one to two dB between runs that differ only in simulator tolerance. It is a check that the circuit converts, and the model gives the SNDR.
 
 ## Curves
 
@@ -102,7 +103,7 @@ The curves are drawn by `make curves` (`doc/curves.py`) from the model parameter
 
 ![SNDR against input level](sndr_vs_level.png)
 
-The curves come from the model parameters of the clean-clone CI run on commit 91377d1, whose parameter files are byte for byte those of the run above (`make curves` with those files in `build/signoff`). SNDR peaks at 69.9 dB (tt, −1.5 dBFS), 70.3 dB (slow, −1.5 dBFS) and 69.0 dB (fast, −3 dBFS) in 16384-point runs. The largest stable input, the highest level before SNDR falls more than 6 dB below its peak, is −1 dBFS at every corner, and the modulator overloads without latching up at 0 dBFS (46 to 50 dB).
+The curves come from the model parameters of the clean-clone CI run on commit 60f847c, whose design and benches are those of the run above (`make curves` in that run's clone). SNDR peaks at 72.0 dB (tt, −1 dBFS), 70.7 dB (slow, −3 dBFS) and 71.9 dB (fast, −1.5 dBFS) in 16384-point runs. The largest stable input, the highest level before SNDR falls more than 6 dB below its peak, is −0.5 dBFS at tt and −1 dBFS at slow and fast.
 
 ![Output spectrum at -6 dBFS](spectrum.png)
 
