@@ -10,8 +10,8 @@ BENCHES := loop loop_dc quantizer clocks cmfb noise startup c1_codes offset mode
 # convert a -6 dBFS sine at typical
 all: loop
 
-# run one bench at one corner
-$(BENCHES):
+# run one bench at one corner, on the extracted core
+$(BENCHES): extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # draw the core blocks from the kit's PCells
