@@ -92,8 +92,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | command | what it does |
 |---|---|
-| `make` | runs the loop bench at typical: the whole circuit converting a -6 dBFS sine, printing SINAD, residue and power |
-| `make BENCH CORNER=slow` | runs one bench (loop, loop_dc, quantizer, clocks, cmfb, noise, startup, c1_codes, offset, model, agree, selftest, logic, flow) at one corner |
+| `make` | draws and extracts the core if `build/` does not hold it yet (about 3 minutes), then runs the loop bench at typical: the whole circuit converting a -6 dBFS sine, printing SINAD, residue and power (about 12 minutes) |
+| `make BENCH CORNER=slow` | runs one bench, after the extraction if needed (loop, loop_dc, quantizer, clocks, cmfb, noise, startup, c1_codes, offset, model, agree, selftest, logic, flow) at one corner |
 | `make layout` | draws rsc_lpf and gmc_integrator into `build/gds/` |
 | `make extracted` | extracts both drawn blocks and merges their identical fingers into `build/merged/`, the netlists that the benches simulate |
 | `make curves` | draws the datasheet's curves (`doc/*.png`) from the model parameters of the last sign-off run |
