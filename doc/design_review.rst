@@ -314,3 +314,8 @@ The built modulator was reviewed as a whole: a clean-clone CI run, the quantizer
      - minor
      - The rc_product row at the locked code catches a code that is off.
      - row ``rc_product``
+   * - bit-load
+     - BIT routed unbuffered to the decimation filter at slow; the added wiring can slow the decision past 0.8 ns.
+     - minor
+     - The datasheet bounds the load on BIT; longer routes take a buffer.
+     - quantizer bench (``decision_ns``) at that load

@@ -27,7 +27,7 @@ The negative side is the mirror image, with the references crossed. The IP is de
 | CLK | in | 256 MHz clock, 0 to VDD |
 | TRIM0, TRIM1, TRIM2 | in, static | RC trim code, 0 to 7, 3 nominal; C1, CP and C_I scale together by (13 + TRIM)/16 |
 | TEST | in | self-test mode, active high; shorts both taps of each Rin to VCM; must be low at power-up, and low clears the self-test logic |
-| BIT | out | bitstream, 1 when the input is positive; valid from 1.6 ns after the rising edge of CLK until the next rising edge, for at least 1 mV at the quantizer |
+| BIT | out | bitstream, 1 when the input is positive; valid from 1.6 ns after the rising edge of CLK until the next rising edge, for at least 1 mV at the quantizer; a route that loads it beyond Operating conditions needs a buffer placed beside the macro |
 | PASS | out | self-test result from the self-test logic; low until its count is complete |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -43,6 +43,7 @@ BIT changes once each clock, after CLKQ. Register it on the rising edge of CLK t
 | clock edges (10 to 90%) | | 100 | | ps |
 | input and clock source impedance | | 50 | | Ω |
 | input common mode (VCM) | | 0.35 | | V |
+| load on BIT outside the macro, for which the quantizer's figures hold (the quantizer bench's load) | | | two inverter inputs (PMOS 2 µm, NMOS 1 µm, L 0.13 µm) and 20 fF of wiring | |
 | signal band | | 2 | | MHz |
 | clock jitter for at most 1 dB SNDR loss (model) | | | 10 | ps rms |
 
