@@ -105,4 +105,4 @@ The loop bench takes about 12 minutes a corner on the extracted core and the loo
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it but the shared lock. The run named above printed SIGNOFF PASS for rsc_lpf and gmc_integrator and SIGNOFF OPEN for the modulator, whose open items are the integrator's saturation, swing-gain and noise rows and the R_E fault's SNDR entry, all listed in `signoff/pending` with the two listed misses of the model's step tests. It took 41 minutes on 8 cores: 4 minutes of unit tests, 6 minutes of the integrator's own spec rows, 28 minutes of the modulator's spec rows, where the loop bench's three corners (about 12 minutes each, side by side) take the longest, and 2.5 minutes of its faults. The commits after it change only the documents.
+`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it but the shared lock. The run named above printed SIGNOFF PASS for rsc_lpf and gmc_integrator and SIGNOFF OPEN for the modulator, whose open items are the integrator's saturation, swing-gain and noise rows and the R_E fault's SNDR entry, all listed in `signoff/pending` with the two listed misses of the model's step tests. It took 41 minutes on 8 cores: 4 minutes of unit tests, 6 minutes of the integrator's own spec rows, 28 minutes of the modulator's spec rows, where the loop bench's three corners (about 12 minutes each, side by side) take the longest, and 2.5 minutes of its faults. The commits after it change the documents and the Makefile's bench targets, which `make test` does not use; a clean-clone CI run on commit 407ae31 (2026-12-24) gave the same figures and the same open items and exited 0 in 46 minutes.
