@@ -253,7 +253,7 @@ This case was found by the loop bench at slow, not by reading the plan. The plan
 Margins of the built modulator
 ------------------------------
 
-The built modulator was reviewed as a whole: a clean-clone CI run, the quantizer at slow with its real clock driver, the integrator's operating points and DC transfer at five corners, the model one non-ideality at a time, and the README followed as a new user would. The changes to the plan that followed (the pole at eps, C_T, the integrator's headroom and the model) were then reviewed by reading and with numpy, by a reviewer given only the requirements and the plan. The cases below are the ones that the front end, the integrator and the model answer. The quantizer's clock, the self-test edge and the clean clone are answered with the quantizer and self-test timing work.
+The built modulator was reviewed as a whole: a clean-clone CI run, the quantizer at slow with its real clock driver, the integrator's operating points and DC transfer at five corners, the model one non-ideality at a time, and the README followed as a new user would. The changes to the plan that followed (the pole at eps, C_T, the integrator's headroom and the model) were then reviewed by reading and with numpy, by a reviewer given only the requirements and the plan. The cases below are the ones that the front end, the integrator and the model answer, and the last, the load on BIT, which the datasheet answers. The quantizer's clock, the self-test edge and the clean clone are answered with the quantizer and self-test timing work.
 
 .. list-table::
    :header-rows: 1
