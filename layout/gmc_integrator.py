@@ -526,8 +526,11 @@ def draw_side(sign):
 
     # C_I array: fixed units around the trim groups
     unit = CAP["CI"]
-    unit_pitch = 13.4
-    array_x, array_y = -114.0, 4.0
+    # Each unit's Metal5 plate is 0.6 um wider than the MIM on every side, so a plate is 12.94 um wide;
+    # plates wider than 10 um that face each other over more than 10 um need 0.6 um between them (M5.f),
+    # so the pitch leaves 0.66 um. The array's inner edge stays at x = -61.46.
+    unit_pitch = 13.6
+    array_x, array_y = -114.6, 4.0
     layout = ["F0FF", "F22F", "F11F", "F22F", "FFFF"]
     net_of = {"F": "VSS", "0": n["t0"], "1": n["t1"], "2": n["t2"]}
     for row, codes in enumerate(layout):

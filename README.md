@@ -25,7 +25,7 @@ The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the
 | drawn block | area | layout |
 |---|---|---|
 | rsc_lpf | 36883 um² | `doc/rsc_lpf_layout.png` |
-| gmc_integrator | 39308 um² | `doc/gmc_integrator_layout.png` |
+| gmc_integrator | 39514 um² | `doc/gmc_integrator_layout.png` |
 
 | port | direction | description |
 |---|---|---|

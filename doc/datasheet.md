@@ -119,7 +119,7 @@ The front end and the integrator are drawn by KLayout scripts from the kit's par
 | block | size | area |
 |---|---|---|
 | rsc_lpf | 220 × 168 µm | 36883 µm² |
-| gmc_integrator | 229 × 172 µm | 39308 µm² |
+| gmc_integrator | 230 × 172 µm | 39514 µm² |
 
 ![rsc_lpf layout](rsc_lpf_layout.png)
 

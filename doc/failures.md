@@ -194,3 +194,7 @@ With the reworked front end the loop_dc bench read a ones density of 0.6482 at s
 ## R_E fault at slow with the trimmed loop
 
 The clean-clone CI run on commit 60f847c failed one item: the r_e_shorted_sndr fault turned no run of the SNDR row from pass to fail, because its model runs stopped at slow. At slow the code is 0, so no C_I trim unit is on, and with R_E shorted every fixed unit sits straight on the output. The model's extraction then fits the output impedance with C_I of -94 fF and stops. A fit without a series branch (C_I of zero, the whole capacitance as c_out) was tried on a patched copy. It read the slow corner correctly, but the model then refused a C_I of zero at the code in use, and at slow and 85 C the fit put 0.21 pF behind 39.7 kohm, outside its range. It was not kept. At tt the same fault takes the model's SNDR to 39.47 dB, and r_e_shorted_cmfb catches the same patch at every corner, so the SNDR entry of the fault is listed in `signoff/pending`.
+
+## Wide-metal spacing in the C_I array
+
+The integrator's C_I units stood at a 13.4 um pitch, which left 0.46 um between their Metal5 plates, each 12.94 um wide. The kit's rules ask 0.6 um beside a line wider than 10 um over a run of more than 10 um (M5.f), so the layout broke it in 38 places between units that are not joined, while the kit's KLayout deck as signoff runs it reported no error. The units now stand at a 13.6 um pitch, 0.66 um apart, with the array's inner edge where it was, and the integrator is 1.2 um wider.
