@@ -40,24 +40,24 @@ The self-test logic (`rtl/self_test.sv`, synthesisable SystemVerilog) counts the
 
 ## Results
 
-Every figure below comes from the clean-clone CI run on commit a05216e (2026-12-24): `.ci/run` in a fresh clone with an empty HOME and the shared lock beside it, which runs `make test` and so `signoff run` on every configuration. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists, and each SNDR pools 12 fixed noise seeds of 65536 points. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 6). The noise rows are judged at 85 C at each corner.
+Every figure below comes from the clean-clone CI run on commit e80d3ac (2026-12-25): `.ci/run` in a fresh clone with an empty HOME and the shared lock beside it, which runs `make test` and so `signoff run` on every configuration. The front end and the integrator were simulated from their extracted layouts (`make extracted`), and the quantizer and the clock generator from their schematics with estimated wire loads. Because every transistor bench includes at least one schematic block, signoff labels each row "met on the schematic"; the source column below says which blocks were drawn. Model rows use the real-number model with parameters that its bench extracted at the same corner from the same netlists, and each SNDR pools 12 fixed noise seeds of 65536 points. The corners are tt (1.2 V, 27 C, TRIM = 3), slow (ss, wcs passives, 1.08 V, -40 C, TRIM = 0) and fast (ff, bcs passives, 1.32 V, 85 C, TRIM = 6). The noise rows are judged at 85 C at each corner.
 
 | figure | bench | source | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 12 seeds pooled (dB) | model | model, extracted core | 67.28 | 67.42 | 66.61 | at least 66 |
-| lowest to highest seed (dB) | model | model, extracted core | 66.58 to 67.98 | 66.94 to 68.55 | 65.84 to 67.09 | printed only |
-| same, at 85 C (dB) | model | model, extracted core | 66.82 | 66.67 | | at least 66 (project rows at tt and slow) |
-| alias rejection, tone at fs + 1 MHz (dB) | model | model, extracted core | 53.55 | 53.86 | 53.85 | at least 44 (stretch 47) |
-| SNDR loss at 10 ps rms clock jitter (dB) | model | model, extracted core | 0.03 | 0.24 | -0.18 | at most 1 (stretch) |
+| SNDR, -6 dBFS, 12 seeds pooled (dB) | model | model, extracted core | 67.19 | 67.29 | 66.61 | at least 66 |
+| lowest to highest seed (dB) | model | model, extracted core | 66.68 to 68.00 | 66.87 to 67.89 | 65.84 to 67.09 | printed only |
+| same, at 85 C (dB) | model | model, extracted core | 66.77 | 66.69 | | at least 66 (project rows at tt and slow) |
+| alias rejection, tone at fs + 1 MHz (dB) | model | model, extracted core | 53.58 | 53.80 | 53.85 | at least 44 (stretch 47) |
+| SNDR loss at 10 ps rms clock jitter (dB) | model | model, extracted core | 0.07 | 0.14 | -0.18 | at most 1 (stretch) |
 | self-test count move for 5 mV of offset, against 4096·5·Vos/1.2 V | model | model, extracted core | 1.008 | 1.031 | 1.031 | 0.9 to 1.1 |
 | ones density error, model against transistors, DC 0 / +0.25 / -0.25 of full scale | agree | model and extracted core | 0 / 0 / 0 | 0 / 0.005 / 0 | 0 / 0.005 / 0.005 | at most 0.02 |
-| self-test ones counted, 16 mismatch samples | selftest | model and logic | 2039 to 2054 | | | 1920 to 2176 |
-| SINAD, -6 dBFS sine at 1 MHz, BIT read at the rising edge of CLK (dB) | loop | extracted core | 53.84 | 53.33 | 54.51 | at least 40 |
-| peak residue at eps (mV) | loop | extracted core | 14.66 | 13.90 | 13.56 | at most 80 |
+| self-test ones counted, 16 mismatch samples | selftest | model and logic | 2039 to 2056 | | | 1920 to 2176 |
+| SINAD, -6 dBFS sine at 1 MHz, BIT read at the rising edge of CLK (dB) | loop | extracted core | 53.84 | 52.43 | 54.39 | at least 40 |
+| peak residue at eps (mV) | loop | extracted core | 14.66 | 14.41 | 13.56 | at most 80 |
 | power, supply and reference (mW) | loop | extracted core | 0.886 | | | at most 1.5, at tt |
-| ones density, DC input of +0.25 of full scale | loop_dc | extracted core | 0.623 | 0.633 | 0.628 | 0.605 to 0.645 |
-| C1 plates against their references at the end of φ2, BIT = 1 / BIT = 0 (mV) | loop | extracted core | 0.232 / 0.230 | 1.077 / 1.073 | 0.020 / 0.020 | at most 3 |
-| margin from BIT settled to φ2 rising (ns) | loop | extracted core | 1.490 | 0.881 | 1.656 | at least 0.3 |
+| ones density, DC input of +0.25 of full scale | loop_dc | extracted core | 0.623 | 0.628 | 0.628 | 0.605 to 0.645 |
+| C1 plates against their references at the end of φ2, BIT = 1 / BIT = 0 (mV) | loop | extracted core | 0.231 / 0.230 | 1.078 / 1.071 | 0.020 / 0.020 | at most 3 |
+| margin from BIT settled to φ2 rising (ns) | loop | extracted core | 1.490 | 0.881 | 1.673 | at least 0.3 |
 | lowest voltage on a trim unit's plate (V) | loop | extracted core | 0.110 | 0.119 | 0.146 | at least -0.3 |
 | quantizer decision, 1 mV (ns) | quantizer | schematic | 0.394 | 0.795 | 0.257 | at most 0.8 |
 | CMFB phase margin (deg) | cmfb | extracted integrator | 74.2 | 76.9 | 60.3 | at least 50 |
@@ -80,7 +80,7 @@ Every figure below comes from the clean-clone CI run on commit a05216e (2026-12-
 
 The self-test logic's own rows run once, with no analog corner: its Icarus testbench made 78 checks with no failure (logic bench), and the stock OpenROAD flow routed it with no route or antenna violation and worst slacks of 0.362 ns setup and 0.247 ns hold at the slow corner, and 0.336 and 0.093 ns at the fast corner, with a 5% derate (flow bench).
 
-The SNDR row is met at every corner with at least 0.6 dB to spare, after C_T was cut from 52 to 82 fF to at most 32 fF and CP was trimmed with the code, which holds the pole at eps within 1.5% of 1 MHz. Three project rows on the integrator stay open, each with its attempts in `doc/failures.md`. With the outputs at 0.35 V, neither side of an output has room at 85 C for two devices each 25 mV into saturation at the ends of ±75 mV, so the saturation row is missed at every corner and the gain at the swing ends at fast. The integrator's share of the noise is about 24 uV against 20 uV, because its input pair alone gives 20 to 26 uV at the gm that the loop needs. The SNDR entry of the R_E fault is listed as well, because the fault's model runs stop at slow, while its CMFB entry catches the same patch at every corner. `signoff/pending` lists all four. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling terms 4kT·Rin²·C1·fs and 4kT·Rin²·C_T·fs of each side. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
+The SNDR row is met at every corner with at least 0.6 dB to spare, after C_T was cut from 52 to 82 fF to at most 32 fF and CP was trimmed with the code, which holds the pole at eps within 1.5% of 1 MHz. Three project rows on the integrator stay open, each with its attempts in `doc/failures.md`. With the outputs at 0.35 V, neither side of an output has room at 85 C for two devices each 25 mV into saturation at the ends of ±75 mV, so the saturation row is missed at every corner and the gain at the swing ends at fast. The integrator's share of the noise is about 24 uV against 20 uV, because its input pair alone gives 20 to 26 uV at the gm that the loop needs. The SNDR entry of the R_E fault is listed as well, because the fault's model runs stop at slow and at fast, while its CMFB entry catches the same patch at every corner. `signoff/pending` lists all four. The noise figure is an estimate: .noise of the front end and integrator, with each switched capacitor replaced by a noiseless equivalent resistor, plus the computed sampling terms 4kT·Rin²·C1·fs and 4kT·Rin²·C_T·fs of each side. The crossed corners are recorded in `doc/crossings.md`, and the datasheet (`doc/datasheet.md`) gives the same figures for the engineer who places the IP.
 
 With the trim, a -6 dBFS sine reads 0.470 of full scale at tt, 0.496 at slow and 0.478 at fast in the loop bench of the same run, before the band-limit filter's gain at the tone is divided out.
 
@@ -105,4 +105,4 @@ The loop bench takes about 12 minutes a corner on the extracted core and the loo
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it but the shared lock. The run named above printed SIGNOFF PASS for rsc_lpf and gmc_integrator and SIGNOFF OPEN for the modulator, whose open items are the integrator's saturation, swing-gain and noise rows and the R_E fault's SNDR entry, all listed in `signoff/pending` with the two listed misses of the model's step tests. It took 41 minutes on 8 cores: 4 minutes of unit tests, 6 minutes of the integrator's own spec rows, 28 minutes of the modulator's spec rows, where the loop bench's three corners (about 12 minutes each, side by side) take the longest, and 2.5 minutes of its faults. The commits after it change the documents and the Makefile's bench targets, which `make test` does not use; a clean-clone CI run on commit 407ae31 (2026-12-24) gave the same figures and the same open items and exited 0 in 46 minutes.
+`.ci/run` installs what it uses, checks that the machine's tools are there, and runs `make test`. It passes with an empty HOME in a clone with nothing beside it but the shared lock. The run named above printed SIGNOFF PASS for rsc_lpf and gmc_integrator and SIGNOFF OPEN for the modulator, whose open items are the integrator's saturation, swing-gain and noise rows and the R_E fault's SNDR entry, all listed in `signoff/pending` with the two listed misses of the model's step tests. It took 38 minutes on 8 cores: 4 minutes of unit tests, 1.5 minutes to draw and extract the core, 1.5 minutes of the integrator's own spec rows, 29 minutes of the modulator's spec rows, where the loop bench's three corners (about 17 minutes each, side by side) take the longest, and 3.5 minutes of its faults. The commit after it changes only the documents and the reasons in `signoff/pending`.

@@ -51,7 +51,7 @@ BIT changes once each clock, after CLKQ. Register it on the rising edge of CLK t
 
 Rin is an rppd resistor and C1 a MIM capacitor, and each spreads by about ±10% over the process. The chip's RC calibration measures the same resistor and capacitor types and sets TRIM to the code whose Rin·C1·fs is nearest to 1. The code scales C1, CP and C_I together, so it also holds the pole at eps, gm·Ts/C_I and R_E·C_I, because the integrator's bias makes gm track 1/R. Leave TRIM static while the modulator runs.
 
-| passives | code that calibration picks (model bench, CI run on commit a05216e) | Rin·C1·fs at that code |
+| passives | code that calibration picks (model bench, CI run on commit e80d3ac) | Rin·C1·fs at that code |
 |---|---|---|
 | typical | 3 | 1.006 |
 | slow (rppd and MIM high) | 0 | 0.974 |
@@ -69,21 +69,21 @@ The production tester checks the modulator without a signal source. The procedur
 4. Read PASS. It is high when the count lies within 2048 ± 128 (1920 to 2176).
 5. Lower TEST to clear the logic. A new rising edge of TEST starts a fresh count.
 
-With the taps shorted, eps is driven from VCM through the last 5 kΩ section and the short, so the integrator's input offset Vos reaches the count as about 5·Vos against the full scale. A positive offset lowers the count by about 4096·5·Vos/(2·0.6 V), and the window holds an offset of up to about 7.5 mV. The model's run with 5 mV of added offset moves the count by 1.008, 1.031 and 1.031 times that figure at tt, slow and fast (row self_test_gain, 0.9 to 1.1, CI run on commit a05216e).
+With the taps shorted, eps is driven from VCM through the last 5 kΩ section and the short, so the integrator's input offset Vos reaches the count as about 5·Vos against the full scale. A positive offset lowers the count by about 4096·5·Vos/(2·0.6 V), and the window holds an offset of up to about 7.5 mV. The model's run with 5 mV of added offset moves the count by 1.008, 1.031 and 1.031 times that figure at tt, slow and fast (row self_test_gain, 0.9 to 1.1, CI run on commit e80d3ac).
 
 ## Performance
 
-Every figure here comes from the clean-clone CI run on commit a05216e (2026-12-24), which ran `signoff run` on every configuration. The source column says whether a figure comes from the model, from the transistors with the front end and integrator extracted from their layouts (the quantizer and clock generator are schematics with estimated wire loads), or from a schematic. The corners are tt (1.2 V, 27 °C), slow (ss transistors, high rppd and MIM, 1.08 V, −40 °C) and fast (ff, low rppd and MIM, 1.32 V, 85 °C). Noise is judged at 85 °C at each corner.
+Every figure here comes from the clean-clone CI run on commit e80d3ac (2026-12-25), which ran `signoff run` on every configuration. The source column says whether a figure comes from the model, from the transistors with the front end and integrator extracted from their layouts (the quantizer and clock generator are schematics with estimated wire loads), or from a schematic. The corners are tt (1.2 V, 27 °C), slow (ss transistors, high rppd and MIM, 1.08 V, −40 °C) and fast (ff, low rppd and MIM, 1.32 V, 85 °C). Noise is judged at 85 °C at each corner.
 
 | figure | source | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| SNDR at −6 dBFS, 1 MHz, 2 MHz band, 12 seeds pooled (dB) | model | model | 67.28 | 67.42 | 66.61 | ≥ 66 |
-| SNDR at −6 dBFS at 85 °C (dB) | model | model | 66.82 | 66.67 | | ≥ 66 |
-| alias rejection, tone at fs + 1 MHz (dB) | model | model | 53.55 | 53.86 | 53.85 | ≥ 44 |
-| SNDR loss at 10 ps rms clock jitter (dB) | model | model | 0.03 | 0.24 | −0.18 | ≤ 1, stretch |
+| SNDR at −6 dBFS, 1 MHz, 2 MHz band, 12 seeds pooled (dB) | model | model | 67.19 | 67.29 | 66.61 | ≥ 66 |
+| SNDR at −6 dBFS at 85 °C (dB) | model | model | 66.77 | 66.69 | | ≥ 66 |
+| alias rejection, tone at fs + 1 MHz (dB) | model | model | 53.58 | 53.80 | 53.85 | ≥ 44 |
+| SNDR loss at 10 ps rms clock jitter (dB) | model | model | 0.07 | 0.14 | −0.18 | ≤ 1, stretch |
 | ones density, model against transistors, worst of 0 and ±0.25 of full scale | model and extracted | agree | 0 | 0.005 | 0.005 | ≤ 0.02 |
-| SINAD at −6 dBFS, 799 clocks, sine fit, BIT read at the rising edge of CLK (dB) | extracted | loop | 53.84 | 53.33 | 54.51 | ≥ 40 |
-| peak residue at eps (mV) | extracted | loop | 14.66 | 13.90 | 13.56 | ≤ 80 |
+| SINAD at −6 dBFS, 799 clocks, sine fit, BIT read at the rising edge of CLK (dB) | extracted | loop | 53.84 | 52.43 | 54.39 | ≥ 40 |
+| peak residue at eps (mV) | extracted | loop | 14.66 | 14.41 | 13.56 | ≤ 80 |
 | power, supply and reference (mW) | extracted | loop | 0.886 | | | ≤ 1.5 at tt |
 | in-band input noise at 85 °C (µVrms, estimate) | extracted | noise | 64.52 | 66.72 | 61.15 | ≤ 70 |
 | pole at eps (MHz) | extracted | noise | 1.002 | 0.988 | 1.014 | 0.9 to 1.1 |
@@ -92,11 +92,11 @@ Every figure here comes from the clean-clone CI run on commit a05216e (2026-12-2
 | integrator DC gain at balance / at ±0.15 V of output (dB) | extracted | cmfb | 60.6 / 59.5 | 62.6 / 62.4 | 52.3 / 47.1 | ≥ 50 |
 | bias settling after a 10 µs supply ramp (µs) | extracted | startup | 0 | 0 | 0 | ≤ 5 |
 | integrator input offset, worst of 16 mismatch samples (mV) | extracted | offset | 0.51 | | | ≤ 5 at tt |
-| self-test count, 16 mismatch samples | model and logic | selftest | 2039 to 2054 | | | 1920 to 2176 |
+| self-test count, 16 mismatch samples | model and logic | selftest | 2039 to 2056 | | | 1920 to 2176 |
 | self-test logic checks, failures | RTL in Icarus | logic | 78, 0 | | | ≥ 10, 0 |
 | self-test logic worst setup / hold slack, routed, 5% derate (ns) | flow | flow | | 0.362 / 0.247 | 0.336 / 0.093 | ≥ 0 |
 
-The model's SNDR pools 12 fixed noise seeds, whose single figures span 66.58 to 67.98 dB at tt, 66.94 to 68.55 dB at slow and 65.84 to 67.09 dB at fast. The noise at 85 °C splits into Rin (39 to 43 µV), C1 sampling (38 to 42 µV), sampling on C1's top-plate capacitance (14 to 15 µV) and the integrator (about 24 µV). The integrator's gain at the ends of ±0.15 V of output falls below 50 dB at fast, because its PMOS cascode leaves saturation there, and the model carries that through the integrator's DC transfer, which it takes from each corner's block simulation. The noise figure is an estimate from .noise with each switched capacitor replaced by a noiseless resistor, plus the computed sampling terms of C1 and its top plate. The jitter loss lies within the scatter of the SNDR estimate, which is why it reads negative at fast. The SINAD of the transistor loop is measured over only 799 clocks with a 129-tap filter, so it moves by one to two dB between runs that differ only in simulator tolerance. It is a check that the circuit converts, and the model gives the SNDR.
+The model's SNDR pools 12 fixed noise seeds, whose single figures span 66.68 to 68.00 dB at tt, 66.87 to 67.89 dB at slow and 65.84 to 67.09 dB at fast. The noise at 85 °C splits into Rin (39 to 43 µV), C1 sampling (38 to 42 µV), sampling on C1's top-plate capacitance (14 to 15 µV) and the integrator (about 24 µV). The integrator's gain at the ends of ±0.15 V of output falls below 50 dB at fast, because its PMOS cascode leaves saturation there, and the model carries that through the integrator's DC transfer, which it takes from each corner's block simulation. The noise figure is an estimate from .noise with each switched capacitor replaced by a noiseless resistor, plus the computed sampling terms of C1 and its top plate. The jitter loss lies within the scatter of the SNDR estimate, which is why it reads negative at fast. The SINAD of the transistor loop is measured over only 799 clocks with a 129-tap filter, so it moves by one to two dB between runs that differ only in simulator tolerance. It is a check that the circuit converts, and the model gives the SNDR.
 
 ## Curves
 
@@ -104,7 +104,7 @@ The curves are drawn by `make curves` (`doc/curves.py`) from the model parameter
 
 ![SNDR against input level](sndr_vs_level.png)
 
-The curves come from the model parameters of the clean-clone CI run on commit 60f847c, whose design and benches are those of the run above (`make curves` in that run's clone). SNDR peaks at 72.0 dB (tt, −1 dBFS), 70.7 dB (slow, −3 dBFS) and 71.9 dB (fast, −1.5 dBFS) in 16384-point runs. The largest stable input, the highest level before SNDR falls more than 6 dB below its peak, is −0.5 dBFS at tt and −1 dBFS at slow and fast.
+The curves come from the model parameters of the run above, the clean-clone CI run on commit e80d3ac (`make curves` in that run's clone). SNDR peaks at 71.5 dB (tt, −2 dBFS), 71.4 dB (slow, −3 dBFS) and 71.9 dB (fast, −1.5 dBFS) in 16384-point runs. The largest stable input, the highest level before SNDR falls more than 6 dB below its peak, is −0.5 dBFS at tt and −1 dBFS at slow and fast.
 
 ![Output spectrum at -6 dBFS](spectrum.png)
 
